@@ -54,11 +54,18 @@ save i(Vdd) i(Vmon) v(vmon_rail) v(vdd_core)
 tran 20p 25n uic
 meas tran core_current avg i(Vdd) from=9n to=25n
 meas tran rail_current avg i(Vmon) from=9n to=25n
+* peak and charge of one cycle on vmon, for sizing the drawn line's rails
+meas tran rail_peak_current min i(Vmon) from=9n to=25n
+meas tran rail_charge integ i(Vmon) from=9n to=17n
 let core_mw = -core_current * v(vdd_core)[length(v(vdd_core)) - 1] * 1e3
 let rail_mw = -rail_current * v(vmon_rail)[length(v(vmon_rail)) - 1] * 1e3
 let total = core_mw + rail_mw
+let peak_ma = -rail_peak_current * 1e3
+let charge_pc = -rail_charge * 1e12
 echo "core_rail_mw = $&core_mw"
 echo "monitored_rail_mw = $&rail_mw"
 echo "total_mw = $&total"
+echo "monitored_rail_peak_ma = $&peak_ma"
+echo "monitored_rail_charge_pc = $&charge_pc"
 .endc
 .end

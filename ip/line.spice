@@ -16,9 +16,8 @@ Xdat_n n i vss vss sg13_lv_nmos w=0.15u l=0.13u
 * all stages clear in parallel, so the minimum device is fast enough
 Xclr_n n clear vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* tap wires to the flip-flop rows, estimated
-Cwire_i i vss 1.0f
-Cwire_n n vss 1.0f
+* fills the empty strip under the vss spine, and gives each stage its own charge for the clear edge
+Xdecap vss vmon vss vss sg13_lv_nmos w=5.05u l=0.75u
 .ends line_stage
 
 .subckt line launch clear i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 i12 i13 i14 i15 i16 i17 i18 i19 i20 i21
@@ -161,10 +160,6 @@ Xstage125 n124 i125 n125 clear vmon vss line_stage
 Xstage126 n125 i126 n126 clear vmon vss line_stage
 Xstage127 n126 i127 n127 clear vmon vss line_stage
 Xstage128 n127 i128 n128 clear vmon vss line_stage
-* clear spine from the row centre and launch stub, estimated
-Cwire_clear clear vss 100f
-Cwire_launch launch vss 5f
-
 * stage 128 carries a grounded gate of the same charge as a precharged flip-flop input (0.6 fF),
 * so tap 127 sees a normal next stage
 Xdummy_i vss i128 vss vss sg13_lv_nmos w=0.38u l=0.13u
