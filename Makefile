@@ -43,6 +43,17 @@ build/syn/sta.log: syn/sta.tcl build/syn/jamb_tap_logic.json
 	sta -no_splash -exit syn/sta.tcl > $@
 	grep '^setup_slack_ns' $@
 
+# the line's layout, drawn by script
+.PHONY: layout layout-plot
+layout: build/layout/line.gds
+
+build/layout/line.gds: layout/line.py build/.deps
+	$(PYTHON) layout/line.py $@
+
+# pictures of the drawn line for the README, outside CI
+layout-plot: build/layout/line.gds layout/plot.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py -rd gds=$< -rd out=doc/line_layout.png
+
 # main job: the staircase at typical, printing the code of every cycle
 staircase: deps rtl
 	signoff sim $(CONFIG) staircase --corner typical
@@ -64,11 +75,43 @@ check: test signoff
 test: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout
 	@status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( signoff run $$config > build/logs/signoff_$$name.log 2>&1; echo $$? > build/logs/signoff_$$name.rc ) & \
+	done; \
+	wait; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		cat build/logs/signoff_$$name.log; \
+		[ "$$(cat build/logs/signoff_$$name.rc)" = 0 ] || status=1; \
+	done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
 clean:
 	rm -rf build
+
+# runs outside CI: each block testbench at the crossings of the specification's ranges, judged
+# against the targets in signoff/crossings/blocks.toml
+CROSSING_JOBS ?= 3
+CROSSING_OUT := build/signoff/crossings
+CROSSING_SIM := signoff sim -j $(CROSSING_JOBS)
+# the strobe tree does not see vmon, so it runs once per process and condition
+SKEWED_STROBE := sf_typical_0v80,fs_typical_0v80,sf_cold_0v80,fs_cold_0v80,sf_hot_0v80,fs_hot_0v80
+HIGH_RAIL_STROBE := typical_1v08,fast_1v08
+
+.PHONY: crossings
+
+crossings:
+	@status=0; \
+	$(CROSSING_SIM) signoff/crossings/slow_low_rail.toml stage rx_unit strobe_unit saff_unit --out $(CROSSING_OUT)/slow_low_rail || status=1; \
+	$(CROSSING_SIM) signoff/crossings/fast_low_rail.toml stage rx_unit strobe_unit saff_unit --out $(CROSSING_OUT)/fast_low_rail || status=1; \
+	$(CROSSING_SIM) signoff/crossings/passives.toml rx_unit saff_unit --out $(CROSSING_OUT)/passives || status=1; \
+	$(CROSSING_SIM) signoff/crossings/skewed.toml stage rx_unit saff_unit --out $(CROSSING_OUT)/skewed || status=1; \
+	$(CROSSING_SIM) signoff/crossings/skewed.toml strobe_unit --corner $(SKEWED_STROBE) --out $(CROSSING_OUT)/skewed_strobe || status=1; \
+	$(CROSSING_SIM) signoff/crossings/high_rail.toml stage rx_unit saff_unit --out $(CROSSING_OUT)/high_rail || status=1; \
+	$(CROSSING_SIM) signoff/crossings/high_rail.toml strobe_unit --corner $(HIGH_RAIL_STROBE) --out $(CROSSING_OUT)/high_rail_strobe || status=1; \
+	exit $$status

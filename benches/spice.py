@@ -6,6 +6,8 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from waves import WaveError, crossings, first_after
 
 TAPS = 127
@@ -100,8 +102,83 @@ def run(folder, name, text):
     return report
 
 
+def pwl_source(name, plus, minus, times, values, width=100):
+    """A piecewise-linear voltage source wrapped with continuation lines; times must rise."""
+    times = list(times)
+    if len(times) != len(values) or len(times) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise SpiceError(f"{name}: piecewise-linear times must rise, one value to each")
+    lines, current = [], f"V{name} {plus} {minus} pwl("
+    for time, value in zip(times, values):
+        pair = f"{time:.9e} {value:.6g}"
+        if len(current) + len(pair) + 1 > width:
+            lines.append(current)
+            current = "+"
+        current += ("" if current.endswith("(") else " ") + pair
+    lines.append(current + ")")
+    return "\n".join(lines)
+
+
+# Strobes of the aperture deck, the first setting q low and the second under test. q is read 1 ns
+# after the second, as in the whole-core cycles, and before the clear could reverse the taps.
+APERTURE_STROBES = (1.5e-9, 4.0e-9)
+APERTURE_READ = 1.0e-9
+
+
+def aperture_deck(header_text, netlist, strobe, tap, crossing, output):
+    """One flip-flop strobed twice by a recorded leaf edge, with a recorded tap edge crossing at the given time after the second.
+
+    strobe is (time from its 50% crossing, value) and tap is (time from the crossing of n over i, n, i)."""
+    first, second = APERTURE_STROBES
+    edge_time, edge_value = (np.asarray(part, dtype=float) for part in strobe)
+    # the fall only starts precharge, so a plain ramp stands for it
+    fall = (first + second) / 2
+    strobe_times = np.concatenate(([0.0], first + edge_time, [fall, fall + 60e-12], second + edge_time))
+    strobe_values = np.concatenate(([edge_value[0]], edge_value, [edge_value[-1], edge_value[0]], edge_value))
+
+    tap_time, rising, falling = (np.asarray(part, dtype=float) for part in tap)
+    start = second + crossing + tap_time[0]
+    if start <= fall + 60e-12:
+        raise SpiceError(f"tap edge at {crossing:.3e} s would start before the first strobe has fallen")
+    tap_times = np.concatenate(([0.0, 0.2e-9], second + crossing + tap_time))
+
+    stop = second + APERTURE_READ + 0.1e-9
+    return "\n".join([
+        "* aperture of one flip-flop, a recorded tap edge crossing at a set time after the strobe",
+        header_text,
+        f".include {netlist}",
+        f".include {STDCELLS}",
+        ".option method=gear reltol=1e-4",
+        "* the rail ramps up from zero, so the run needs no operating point",
+        "Vdd vdd_core 0 pwl(0 0 0.2n {vdd})",
+        pwl_source("strobe", "strobe_source", "0", strobe_times, strobe_values),
+        pwl_source("n", "n_source", "0", tap_times, np.concatenate(([0.0, rising[0]], rising))),
+        pwl_source("i", "i_source", "0", tap_times, np.concatenate(([0.0, falling[0]], falling))),
+        "* small against the drivers, so the recorded edges reach the flip-flop as they were",
+        "Rstrobe strobe_source strobe 100",
+        "Rn n_source n 100",
+        "Ri i_source i 100",
+        "Xff n i strobe q vdd_core 0 saff",
+        "* q loaded as in the whole-core cycles",
+        "Xload q_b q vdd_core 0 sg13g2_inv_4",
+        ".control",
+        "save v(q) v(strobe) v(n) v(i)",
+        f"tran 2p {stop:.4g} uic",
+        f"wrdata {output} v(q) v(strobe) v(n) v(i)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
 def probe(name, top=""):
     return f"v({top}{name})"
+
+
+# Gear with 20 ps steps puts tap 92 164 ps (4%) late at 1.20 V typical against a run converged at
+# 1 ps, so codes near the top read 1 to 2 LSB low. Trapezoidal steps of 5 ps leave 9 ps but cost three
+# times the CPU time, which the staircase can't afford, so every whole-circuit deck keeps the same
+# coarse setting and the testbenches compare codes on equal numerics.
+SOLVER = ".option klu method=gear reltol=1e-3"
+STEP = "20p"
 
 
 def launch_deck(header_text, netlist, probes, high_phase, stop):
@@ -112,7 +189,7 @@ def launch_deck(header_text, netlist, probes, high_phase, stop):
         header_text,
         f".include {netlist}",
         f".include {STDCELLS}",
-        ".option klu method=gear reltol=1e-3",
+        SOLVER,
         "* rails ramp up from zero, so the run starts from power-up and needs no operating point",
         "Vdd vdd_core 0 pwl(0 0 0.2n {vdd})",
         "Vmon vmon_rail 0 pwl(0 0 0.2n {vmon})",
@@ -127,7 +204,7 @@ def launch_deck(header_text, netlist, probes, high_phase, stop):
         instance("bank", names("i") + names("n") + ["strobe_idle"] * TAPS + names("q") + ["vdd_core", "0"], "saff_bank"),
         ".control",
         f"save {saved}",
-        f"tran 20p {stop:.4g} uic",
+        f"tran {STEP} {stop:.4g} uic",
         f"wrdata launch.txt {saved}",
         ".endc",
         ".end",
@@ -144,7 +221,7 @@ def cycle_deck(header_text, netlist, root, probes, stop):
         f".include {netlist}",
         f".include {STDCELLS}",
         f".include {root}/ip/jamb_tap_core.spice",
-        ".option klu method=gear reltol=1e-3",
+        SOLVER,
         "* rails ramp up from zero, so the run starts from power-up and needs no operating point",
         "Vdd vdd_core 0 pwl(0 0 0.2n {vdd})",
         "Vmon vmon_rail 0 pwl(0 0 0.2n {vmon})",
@@ -155,7 +232,7 @@ def cycle_deck(header_text, netlist, root, probes, stop):
         *loads,
         ".control",
         f"save {saved}",
-        f"tran 20p {stop:.4g} uic",
+        f"tran {STEP} {stop:.4g} uic",
         f"wrdata cycle.txt {saved}",
         ".endc",
         ".end",

@@ -277,7 +277,7 @@ Xtap_n127 0 n127 0 0 sg13_lv_nmos w=0.38u l=0.13u
 
 .control
 save v(vmon_rail) v(i8) v(i24) v(n8)
-tran 10p 6.5n uic
+tran 10p 10n uic
 let half = v(vmon_rail)[length(v(vmon_rail)) - 1] / 2
 meas tran t_i8 when v(i8)=half fall=1 from=1.5n
 meas tran t_i24 when v(i24)=half fall=1 from=1.5n

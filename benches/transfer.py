@@ -1,14 +1,40 @@
-"""Transfer of the monitored rail to the code, from each tap's crossing time at nine rail points."""
+"""Transfer of the monitored rail to the code, from each tap's crossing time at nine rail points and the flip-flops' aperture."""
 
+import itertools
 import sys
+from collections import namedtuple
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 import spice
-from waves import WaveError, crossings, first_after, read_wrdata
+from separation import cycle_code
+from waves import WaveError, crossings, first_after, read_wrdata, sample
 
-POINTS = np.linspace(0.85, 1.20, 9)
+POINTS = np.array([0.85, 0.875, 0.90, 0.95, 1.00, 1.05, 1.10, 1.15, 1.20])
+# the first also gives the leaf edge of every aperture run
+CORE_POINTS = [1.05, 0.85, 0.95, 1.20]
+WIDEST_AT = 1.00
+# long enough for every tap whose step lies in the range to cross at the lower bracketing point
+LAUNCH_STOP = 8.5e-9
+
+# recorded edges, from their 50% crossing
+EDGE_BEFORE = 0.4e-9
+EDGE_AFTER = 0.6e-9
+
+# tap crossing after the strobe leaf's 50% crossing, bracketing the flip-flop's aperture
+EARLIEST = -0.5e-9
+LATEST = 1.0e-9
+BISECTION_STEPS = 11
+
+
+def rail_name(rail):
+    """0.85 -> 0v85, 0.875 -> 0v875, 1.0 -> 1v00."""
+    text = f"{rail:.3f}"
+    if text.endswith("0"):
+        text = text[:-1]
+    return text.replace(".", "v")
 
 
 def tap_delays(waves, high):
@@ -22,8 +48,8 @@ def tap_delays(waves, high):
     return delays
 
 
-def window(waves, high):
-    """Launch at the line to the mean strobe leaf, and the leaf skew."""
+def leaf_crossings(waves, high):
+    """Each strobe leaf's rising 50% crossing after the launch."""
     launch = spice.launch_time(waves, high)
     leaves = []
     for k in range(1, 129):
@@ -31,34 +57,125 @@ def window(waves, high):
         if rising is None:
             raise WaveError(f"strobe leaf {k} never rose after the launch")
         leaves.append(rising)
-    leaves = np.array(leaves)
+    return launch, np.array(leaves)
+
+
+def window(waves, high):
+    """Launch at the line to the mean strobe leaf, and the leaf skew."""
+    launch, leaves = leaf_crossings(waves, high)
     return float(leaves.mean() - launch), float(leaves.max() - leaves.min())
 
 
+def segment(time, traces, centre):
+    """The traces from EDGE_BEFORE before centre to EDGE_AFTER after it, on the run's own time points."""
+    start, end = centre - EDGE_BEFORE, centre + EDGE_AFTER
+    if start < time[0] or end > time[-1]:
+        raise WaveError(f"the run does not cover {start:.4e} to {end:.4e} s")
+    inside = (time > start) & (time < end)
+    grid = np.concatenate(([start], time[inside], [end]))
+    return (grid - centre,) + tuple(np.interp(grid, time, trace) for trace in traces)
+
+
+def leaf_edge(waves, high):
+    """Rising edge of the median strobe leaf, as (time from its 50% crossing, value)."""
+    _, leaves = leaf_crossings(waves, high)
+    median = int(np.argsort(leaves)[len(leaves) // 2])
+    edge = segment(waves["time"], [waves[f"strobe{median + 1}"]], leaves[median])
+    if edge[1][0] > 0.1 * high or edge[1][-1] < 0.9 * high:
+        raise WaveError(f"strobe leaf {median + 1} does not rise from low to high around its crossing")
+    return edge
+
+
+def tap_edge(waves, high, tap):
+    """Edge of the given tap, as (time from the crossing of n over i, n, i)."""
+    launch = spice.launch_time(waves, high)
+    rising, falling = waves[f"n{tap}"], waves[f"i{tap}"]
+    passed = first_after(crossings(waves["time"], rising - falling, 0.0), launch)
+    if passed is None:
+        raise WaveError(f"tap {tap} never crossed after the launch")
+    edge = segment(waves["time"], [rising, falling], passed)
+    if edge[1][0] >= edge[2][0] or edge[1][-1] <= edge[2][-1]:
+        raise WaveError(f"tap {tap} does not pass from n below i to n above i around its crossing")
+    return edge
+
+
+def boundary_tap(delays, window_s):
+    """The first tap that has not crossed inside the window, or the last tap."""
+    inside = np.nan_to_num(delays, nan=np.inf) < window_s
+    tap = min(int(np.sum(inside)) + 1, spice.TAPS)
+    if np.isnan(delays[tap - 1]):
+        raise WaveError(f"tap {tap}, at the window's edge, has no crossing to replay")
+    return tap
+
+
+def decision(waves, high):
+    """Whether the flip-flop registered the tap as passed at the second strobe; the first must have set q low."""
+    second = spice.APERTURE_STROBES[1]
+    read = second + spice.APERTURE_READ
+    if waves["time"][-1] < read:
+        raise WaveError("the aperture run ends before its decision is read")
+    if sample(waves["time"], waves["q"], second - 0.2e-9) > high / 2:
+        raise WaveError("q did not fall on the first strobe of the aperture run")
+    return bool(sample(waves["time"], waves["q"], read) > high / 2)
+
+
+def bisect(decide, early, late, steps):
+    """Crossing time between early, registered as passed, and late, registered as not passed."""
+    if not decide(early):
+        raise WaveError(f"a tap crossing {early * 1e12:.0f} ps after the strobe leaf is not registered as passed")
+    if decide(late):
+        raise WaveError(f"a tap crossing {late * 1e12:.0f} ps after the strobe leaf is registered as passed")
+    for _ in range(steps):
+        middle = (early + late) / 2
+        if decide(middle):
+            early = middle
+        else:
+            late = middle
+    return (early + late) / 2
+
+
+def aperture(folder, header_text, netlist, strobe, tap, high):
+    """Latest tap crossing after the strobe leaf's 50% crossing that the flip-flop still registers as passed."""
+    folder = Path(folder)
+    folder.mkdir(exist_ok=True)
+    steps = itertools.count(1)
+
+    def decide(crossing):
+        name = f"step{next(steps)}"
+        spice.run(folder, name, spice.aperture_deck(header_text, netlist, strobe, tap, crossing, f"{name}.txt"))
+        return decision(read_wrdata(folder / f"{name}.txt", ["q", "strobe", "n", "i"]), high)
+
+    return bisect(decide, EARLIEST, LATEST, BISECTION_STEPS)
+
+
 def codes(delays, window_s):
-    """Taps crossed inside the window at each rail point."""
-    return np.array([int(np.sum(row < window_s)) for row in np.nan_to_num(delays, nan=np.inf)])
+    """Taps crossed inside the window at each rail point; the window is one for all or one for each point."""
+    delays = np.nan_to_num(np.asarray(delays, dtype=float), nan=np.inf)
+    windows = np.broadcast_to(np.asarray(window_s, dtype=float), delays.shape[:1])
+    return np.array([int(np.sum(row < limit)) for row, limit in zip(delays, windows)])
 
 
 def step_voltages(rails, delays, window_s):
-    """Rail at which each tap's crossing meets the window, from log delay interpolated in the rail.
+    """Rail at which each tap's crossing meets the window, from log delay over window interpolated in the rail.
 
-    Returns the voltages (nan where the tap does not cross the window inside the range) and the
-    number of taps whose bracketing rail point has no crossing."""
-    rails = np.asarray(rails)
-    delays = np.asarray(delays)
+    The window is one for all rail points or one for each. Returns the voltages (nan where the tap does not
+    cross the window inside the range) and the number of taps whose bracketing rail point has no crossing."""
+    rails = np.asarray(rails, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    windows = np.broadcast_to(np.asarray(window_s, dtype=float), rails.shape)
     voltages = np.full(delays.shape[1], np.nan)
     missing = 0
     for k in range(delays.shape[1]):
         column = delays[:, k]
         for j in range(len(rails) - 1):
             slow, fast = column[j], column[j + 1]
-            if not np.isnan(fast) and fast < window_s and (np.isnan(slow) or slow >= window_s):
+            if not np.isnan(fast) and fast < windows[j + 1] and (np.isnan(slow) or slow >= windows[j]):
                 if np.isnan(slow):
                     missing += 1
                     break
-                share = (np.log(slow) - np.log(window_s)) / (np.log(slow) - np.log(fast))
-                voltages[k] = rails[j] + share * (rails[j + 1] - rails[j])
+                above = np.log(slow) - np.log(windows[j])
+                below = np.log(fast) - np.log(windows[j + 1])
+                voltages[k] = rails[j] + above / (above - below) * (rails[j + 1] - rails[j])
                 break
     return voltages, missing
 
@@ -72,49 +189,107 @@ def step_widths(voltages):
     return np.array(widths)
 
 
+Measured = namedtuple("Measured", "delays apertures windows skews core_codes")
+
+
+def measure(folder, header_path, netlist, high, rails=POINTS, core_rails=CORE_POINTS):
+    """Tap delays and flip-flop apertures at each rail, and the leaf window, skew and code of a whole-core cycle at each core rail.
+
+    The leaf edge and the window that picks each point's boundary tap come from the first core rail."""
+    folder = Path(folder)
+    root = Path(__file__).resolve().parents[1]
+    base = spice.header(header_path)
+    core_probes = ["launch"] + spice.names("strobe", 128) + spice.names("q")
+    launch_probes = ["launch"] + [name for k in range(1, spice.TAPS + 1) for name in (f"i{k}", f"n{k}")]
+
+    def core(rail):
+        run = folder / f"core_{rail_name(rail)}"
+        run.mkdir(exist_ok=True)
+        text = spice.cycle_deck(spice.header(header_path, vmon=rail), netlist, root, core_probes, 7.5e-9)
+        spice.run(run, "cycle", text)
+        waves = read_wrdata(run / "cycle.txt", core_probes)
+        return cycle_code(waves, high), window(waves, high), leaf_edge(waves, high)
+
+    def point(rail, reference):
+        run = folder / f"point_{rail_name(rail)}"
+        run.mkdir(exist_ok=True)
+        text = spice.launch_deck(spice.header(header_path, vmon=rail), netlist, launch_probes, 8e-9, LAUNCH_STOP)
+        spice.run(run, "launch", text)
+        waves = read_wrdata(run / "launch.txt", launch_probes)
+        delays = tap_delays(waves, high)
+        _, (window_s, _), strobe = reference.result()
+        tap = boundary_tap(delays, window_s)
+        return delays, aperture(run / "aperture", base, netlist, strobe, tap_edge(waves, high, tap), high)
+
+    # the cycle that every point waits on is queued first, so it always has a worker
+    with ThreadPoolExecutor(spice.WORKERS) as pool:
+        cores = [pool.submit(core, rail) for rail in core_rails]
+        points = [pool.submit(point, rail, cores[0]) for rail in rails]
+        cores = [job.result() for job in cores]
+        points = [job.result() for job in points]
+
+    return Measured(
+        delays=np.array([delays for delays, _ in points]),
+        apertures=np.array([offset for _, offset in points]),
+        windows=np.array([window_s for _, (window_s, _), _ in cores]),
+        skews=np.array([skew for _, (_, skew), _ in cores]),
+        core_codes={rail: code for rail, (code, _, _) in zip(core_rails, cores)})
+
+
+def core_difference(rails, found, core_codes):
+    """Largest absolute difference between the code at a rail point and the whole-core code at the same rail."""
+    rails = np.asarray(rails, dtype=float)
+    differences = []
+    for rail, code in core_codes.items():
+        matches = np.nonzero(np.abs(rails - rail) < 1e-9)[0]
+        if matches.size != 1:
+            raise ValueError(f"whole-core rail {rail} V is not one of the rail points")
+        differences.append(abs(int(found[matches[0]]) - int(code)))
+    if not differences:
+        raise ValueError("no whole-core code to compare with")
+    return max(differences)
+
+
+def effective_windows(measured):
+    """Launch to the instant at which the flip-flops sample, at each rail: the mean leaf window plus the aperture."""
+    return float(np.mean(measured.windows)) + np.asarray(measured.apertures)
+
+
 def main():
     try:
-        folder = Path(spice.setting("DIR"))
-        header_path = spice.setting("HEADER")
-        netlist = spice.setting("NETLIST")
         high = float(spice.setting("VDD"))
-        root = Path(__file__).resolve().parents[1]
-
-        probes = ["launch"] + [f"strobe{k}" for k in range(1, 129)]
-        spice.run(folder, "cycle", spice.cycle_deck(spice.header(header_path, vmon=1.0), netlist, root, probes, 7e-9))
-        window_s, skew_s = window(read_wrdata(folder / "cycle.txt", probes), high)
-
-        probes = ["launch"] + [name for k in range(1, spice.TAPS + 1) for name in (f"i{k}", f"n{k}")]
-
-        def launch(number):
-            point = folder / f"point{number}"
-            point.mkdir(exist_ok=True)
-            text = spice.launch_deck(spice.header(header_path, vmon=round(POINTS[number], 5)), netlist, probes, 8e-9, 10e-9)
-            spice.run(point, "launch", text)
-            return tap_delays(read_wrdata(point / "launch.txt", probes), high)
-
-        delays = spice.each(launch, range(len(POINTS)))
-        delays = np.array(delays)
-    except (spice.SpiceError, WaveError) as error:
+        measured = measure(spice.setting("DIR"), spice.setting("HEADER"), spice.setting("NETLIST"), high)
+        effective = effective_windows(measured)
+        found = codes(measured.delays, effective)
+        voltages, missing = step_voltages(POINTS, measured.delays, effective)
+        widths = step_widths(voltages)
+        middle = measured.delays[int(np.argmin(np.abs(POINTS - WIDEST_AT)))]
+        stages = np.diff(middle[~np.isnan(middle)])
+        if widths.size == 0 or stages.size == 0:
+            raise WaveError("no whole code step or no stage delay inside the range")
+        core_codes = measured.core_codes
+        difference = core_difference(POINTS, found, core_codes)
+    except (spice.SpiceError, WaveError, ValueError) as error:
         print(f"transfer: {error}", file=sys.stderr)
         return 1
 
-    voltages, missing = step_voltages(POINTS, delays, window_s)
-    widths = step_widths(voltages)
-    middle = delays[len(POINTS) // 2]
-    stages = np.diff(middle[~np.isnan(middle)])
-
-    print(f"window_ns = {window_s * 1e9:.4f}")
-    print(f"leaf_skew_ps = {skew_s * 1e12:.2f}")
-    for number, (rail, code) in enumerate(zip(POINTS, codes(delays, window_s)), 1):
-        print(f"rail_point{number} = {rail:.5f}")
-        print(f"code_point{number} = {code}")
+    print(f"window_ns = {np.mean(measured.windows) * 1e9:.4f}")
+    print(f"window_spread_ps = {np.ptp(measured.windows) * 1e12:.2f}")
+    print(f"leaf_skew_ps = {np.max(measured.skews) * 1e12:.2f}")
+    for rail, offset, limit in zip(POINTS, measured.apertures, effective):
+        print(f"aperture_{rail_name(rail)}_ps = {offset * 1e12:.1f}")
+        print(f"effective_window_{rail_name(rail)}_ns = {limit * 1e9:.4f}")
+    for rail, code in zip(POINTS, found):
+        print(f"code_{rail_name(rail)} = {code}")
+    for rail in sorted(core_codes):
+        print(f"core_code_{rail_name(rail)} = {core_codes[rail]}")
+    print(f"core_difference_lsb = {difference}")
     print(f"missing_brackets = {missing}")
-    print(f"max_step_mv = {widths.max() * 1e3:.3f}" if widths.size else "max_step_mv = nan")
-    print(f"min_step_mv = {widths.min() * 1e3:.3f}" if widths.size else "min_step_mv = nan")
+    print(f"max_step_mv = {widths.max() * 1e3:.3f}")
+    print(f"min_step_mv = {widths.min() * 1e3:.3f}")
     print(f"widest_stage_ps = {stages.max() * 1e12:.2f}")
     print(f"narrowest_stage_ps = {stages.min() * 1e12:.2f}")
-    return 1 if missing or widths.size == 0 else 0
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":

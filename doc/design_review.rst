@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and again after the first cut changed the strobe tree, the flip-flop latch and the clear delay. Each finding below names its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The first ten come from the review of the plan, the rest from the review of the changed plan.
+The plan was reviewed before design work by reviewers who had no part in it, and again after the first cut changed the strobe tree, the flip-flop latch and the clear delay. Each finding below names its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The first ten come from the review of the plan, 11 to 18 from the review of the changed plan, and 19 to 21 from the review of the first whole circuit, read as netlists and as waveforms of a clean-clone CI run.
 
 .. list-table::
    :header-rows: 1
@@ -121,6 +121,24 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - minor
      - the three staircases start with every other testbench in parallel on eight cores
      - CI wall time in the README
+   * - 19
+     - The transfer testbench's codes sit below the whole circuit's
+     - typical: 87 taps inside the leaf window at 1.20 V where the staircase registers 91, 57 against 60 at 1.00 V; the gap grows as the stage gets faster, as a fixed sampling delay of about 150 ps behind the strobe leaf would give
+     - serious for the model and the datasheet
+     - the transfer testbench bisects one flip-flop's aperture at each rail point (a recorded tap edge swept past a recorded leaf edge) and counts against the leaf window plus that aperture, 97 ps at 0.85 V and 55 ps at 1.20 V at typical; most of the rest of the gap was the 20 ps Gear step, which every whole-circuit testbench now shares, so codes are compared on equal numerics
+     - ``transfer`` prints its codes and the whole-core codes at 0.85, 0.95, 1.05 and 1.20 V and ``core_difference_lsb`` at every corner (0 at typical)
+   * - 20
+     - The clear release pulls a current spike from the monitored rail
+     - all 128 clear PMOS charge their stack nodes at once when clear falls; a thin drawn vmon or vss rail would tilt the release along the row, and capacitance-only extraction does not see it
+     - minor on the schematic, serious for the drawn line
+     - the drawn line's vmon and vss spines are Metal3 and Metal4 in parallel, fed at both row ends and the centre, and sized by hand for 5.5 mV and 5.0 mV at the measured 16.2 mA peak; the clear spine is fed from the row centre (7.5 mV); every stage carries a 5.05/0.75 um NMOS capacitor on vmon under its vss spine
+     - ``power`` prints ``monitored_rail_peak_ma`` and ``monitored_rail_charge_pc`` (16.2 mA and 2.11 pC at typical); the drop is written beside the rail widths in ``layout/line.py``
+   * - 21
+     - The code counts clk_in's duty cycle, and nothing says by how much
+     - a 45% or 55% duty cycle moves the window by 0.4 ns, about 6 LSB at 1.00 V typical
+     - minor
+     - none in the circuit, because the window is the high phase by design
+     - not run yet: the datasheet's sensitivity in LSB per percent, from a whole-circuit run at two duty cycles, comes with the datasheet and is listed in ``signoff/pending``
 
 Budget after the first cut
 --------------------------

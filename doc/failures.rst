@@ -72,3 +72,25 @@ Operating point of the loaded line at slow
 ------------------------------------------
 
 At the slow corner ngspice found no operating point for the line with its tap loads (gmin and source stepping ended in NaN), and the whole-circuit decks failed the same way at typical. The receiver's testbench sets the cleared line's nodes with ``.nodeset``, and the whole-circuit and command testbenches ramp both rails from zero and start the transient with ``uic``, so they need no operating point at all.
+
+Clear spine coupled to the rails
+--------------------------------
+
+The first drawn line had its clear spine 3.7 um wide on Metal3 and Metal4, 0.24 um from the vmon and vss spines on both sides, and the extracted clear net carried 1.02 pF of wiring, against 0.1 pF estimated. Almost all of it was side coupling to the two rails. The spine is now 2.58 um wide and keeps 0.8 um from each rail: 0.45 pF, for an IR drop of 7.5 mV instead of 5.2 mV at the 13 mA peak.
+
+Boundary flip-flop stalls at a low common mode
+----------------------------------------------
+
+A flip-flop whose inputs sit 10 mV apart around vmon/2 did not decide within 3.0 ns of the strobe at vmon 0.80 V on the slow corner (with worst-case or best-case passives), with sf and fs process at -20 C and 1.08 V, and with sf process at 27 C and 1.20 V. It also failed at vmon 0.90 and 1.00 V on the slow corner and at 0.80 V typical. Each such run gives two wrong q and two hold errors in the flip-flop testbench, because q keeps its value from the cycle before. At 0.40 V, slow and cold, the 0.5 um input NMOS carries about 16 nA, so the inner nodes fall by about 25 mV a nanosecond and the latch never starts.
+
+It is not fixed. Equal bleed devices beside the input pair made the latch fire, but they pulled the inner nodes to ground, the pair lost its drain voltage, and the decision went the wrong way. A 0.15 um PMOS pair sourced from the strobe, whose drains drive 0.2 um assist NMOS beside the input pair, settled every static boundary tried within 2.91 ns. It costs 23% more tap load and eight more devices in each flip-flop, and near vmon 1.05 V on the slow corner, where both pairs sit near threshold at the 1.08 V core rail, it leaves only 0.09 ns to the 3.0 ns check. In the circuit the line keeps running after the strobe, so a boundary tap's inputs reach full swing within one stage delay, and a tap crossing at the strobe decides within 346 ps at the slow corner and 0.80 V.
+
+Stage testbench too short at slow and 0.80 V
+--------------------------------------------
+
+With the extracted line, tap 24 crosses at 7.09 ns at the slow corner with vmon 0.80 V, after the 6.5 ns transient has ended, so the measure found nothing and the run was void. The transient is now 10 ns, and the stage runs at 220 ps there.
+
+Transfer codes below the whole circuit's
+----------------------------------------
+
+At 1.20 V typical the transfer testbench counted 87 taps inside the strobe leaf's window where the staircase registered 91. Two causes add up. A flip-flop still registers a tap that crosses after its strobe leaf's 50% point, by 48 ps at 1.20 V and 89 ps at 0.85 V (typical), so the leaf window was about one tap short. The larger part came from the solver. With Gear steps of up to 20 ps the line runs about 4% slow at 1.20 V against a run converged at 1 ps (164 ps at tap 92), and how slow depends on the breakpoints that other sources add to a deck, so with the drawn line a whole-core cycle read 91 where converged runs read 94 and the staircase 93. The testbench now measures the aperture at each rail point with one flip-flop fed the recorded leaf edge and tap edge, and counts each point's taps against the leaf window plus that aperture. Run with trapezoidal steps of at most 5 ps, its codes equalled those of whole-core cycles at 0.85, 0.95, 1.05 and 1.20 V at typical and came within 1 LSB at fast. That setting costs three times the CPU time, which the staircase can't afford, so every whole-circuit testbench keeps the 20 ps Gear steps and the transfer testbench compares its codes with whole-core cycles on the same numerics. Codes near the top of the range therefore read 1 to 2 LSB low in every testbench alike.

@@ -1,6 +1,8 @@
+import numpy as np
 import pytest
 
 import spice
+from waves import crossings
 
 HEADER = """* typical
 .lib /kit/cornerMOSlv.lib mos_tt
@@ -44,3 +46,66 @@ def test_setting_outside_signoff_fails(monkeypatch):
 def test_failed_run_raises(tmp_path):
     with pytest.raises(spice.SpiceError):
         spice.run(tmp_path, "broken", "* broken deck\nX1 a b nosuchcell\n.end\n")
+
+
+def deck_points(deck, name):
+    lines = deck.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(f"V{name} "))
+    text = lines[start]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        text += " " + line[1:]
+    numbers = [float(word) for word in text.split("pwl(")[1].rstrip(")").split()]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def test_pwl_source_wraps_and_keeps_every_point():
+    times = [k * 1e-11 for k in range(40)]
+    values = [0.03 * k for k in range(40)]
+    text = spice.pwl_source("n", "n_source", "0", times, values)
+    lines = text.splitlines()
+    assert lines[0].startswith("Vn n_source 0 pwl(") and lines[-1].endswith(")")
+    assert all(line.startswith("+") for line in lines[1:]) and all(len(line) <= 100 for line in lines)
+    time, value = deck_points(text, "n")
+    assert time == pytest.approx(times) and value == pytest.approx(values)
+
+
+@pytest.mark.parametrize("times, values", [([0, 1e-9, 1e-9], [0, 1, 1]), ([0, 2e-9, 1e-9], [0, 1, 1]), ([0, 1e-9], [0, 1, 1])])
+def test_pwl_source_rejects_bad_points(times, values):
+    with pytest.raises(spice.SpiceError):
+        spice.pwl_source("n", "n_source", "0", times, values)
+
+
+def aperture_edges():
+    time = np.linspace(-0.4e-9, 0.6e-9, 101)
+    strobe = (time, np.clip(0.6 + time / 50e-12 * 0.6, 0.0, 1.2))
+    tap = (time, np.clip(0.45 + time / 80e-12 * 0.9, 0.0, 0.9), np.clip(0.45 - time / 40e-12 * 0.9, 0.0, 0.9))
+    return strobe, tap
+
+
+@pytest.mark.parametrize("crossing", [-0.3e-9, 0.15e-9, 0.9e-9])
+def test_aperture_deck_places_the_edges(crossing):
+    strobe, tap = aperture_edges()
+    deck = spice.aperture_deck("* header\n", "cells.spice", strobe, tap, crossing, "step1.txt")
+    first, second = spice.APERTURE_STROBES
+    time, value = deck_points(deck, "strobe")
+    assert crossings(time, value, 0.6) == pytest.approx([first, second], abs=1e-14)
+    assert crossings(time, value, 0.6, rising=False).size == 1
+    n_time, n_value = deck_points(deck, "n")
+    i_time, i_value = deck_points(deck, "i")
+    assert np.array_equal(n_time, i_time)
+    assert crossings(n_time, n_value - i_value, 0.0) == pytest.approx([second + crossing], abs=1e-14)
+    assert "wrdata step1.txt v(q)" in deck and "Xff n i strobe q vdd_core 0 saff" in deck
+
+
+def test_aperture_deck_refuses_a_tap_edge_over_the_first_strobe():
+    strobe, tap = aperture_edges()
+    with pytest.raises(spice.SpiceError):
+        spice.aperture_deck("* header\n", "cells.spice", strobe, tap, -1.0e-9, "step1.txt")
+
+
+def test_launch_and_cycle_decks_share_one_solver():
+    for deck in (spice.launch_deck("* header\n", "cells.spice", ["launch"], 4e-9, 6.6e-9),
+                 spice.cycle_deck("* header\n", "cells.spice", "/root", ["launch"], 7.5e-9)):
+        assert ".option klu method=gear reltol=1e-3" in deck and "tran 20p " in deck
