@@ -16,6 +16,8 @@ POINTS = np.array([0.85, 0.875, 0.90, 0.95, 1.00, 1.05, 1.10, 1.15, 1.20])
 # the first also gives the leaf edge of every aperture run
 CORE_POINTS = [1.05, 0.85, 0.95, 1.20]
 WIDEST_AT = 1.00
+# the slow corner's strobe leaf rises near 6.7 ns, and its decisions are read 1 ns later
+CYCLE_STOP = 8.0e-9
 # long enough for every tap whose step lies in the range to cross at the lower bracketing point
 LAUNCH_STOP = 8.5e-9
 
@@ -205,7 +207,7 @@ def measure(folder, header_path, netlist, high, rails=POINTS, core_rails=CORE_PO
     def core(rail):
         run = folder / f"core_{rail_name(rail)}"
         run.mkdir(exist_ok=True)
-        text = spice.cycle_deck(spice.header(header_path, vmon=rail), netlist, root, core_probes, 7.5e-9)
+        text = spice.cycle_deck(spice.header(header_path, vmon=rail), netlist, root, core_probes, CYCLE_STOP)
         spice.run(run, "cycle", text)
         waves = read_wrdata(run / "cycle.txt", core_probes)
         return cycle_code(waves, high), window(waves, high), leaf_edge(waves, high)
