@@ -15,7 +15,7 @@ The rising clock edge launches an edge into a line of 128 INV-NOR stages powered
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads; nothing is drawn or extracted yet. The figures of the rows come from the CI run of 2026-12-22 on a clean clone (`signoff run signoff/jamb_tap.toml`); the others name their run.
+The figures of the rows below come from the CI run of 2026-12-22 on a clean clone, with the line as its schematic with estimated wire loads. The line is now drawn, and every testbench of `signoff/jamb_tap.toml` simulates its capacitance-only extraction; the rows' figures on the extracted line are printed by each CI run of `signoff run signoff/jamb_tap.toml`. The line's own configuration, `signoff/line.toml`, ended `SIGNOFF PASS` in the clean-clone CI run of 2026-12-23: widest stage 1.18%, 1.44% and 2.19% above the mean at typical, slow and fast (limit 10%). The extracted staircase at the fast corner (a run of 2026-12-23 outside CI, 28.4 min) read 50, 58, 74, 90, 115, 90, 83, 82, 82 with no reversal, droop latency 1, no wrong flag and a smallest strobe-to-clear gap of 1.52 ns. The power testbench gives 16.2 mA of peak current and 2.11 pC a cycle from vmon at typical (run of 2026-12-23 on the schematic line).
 
 | Row | Limit | Typical | Slow | Fast | Testbench |
 |---|---|---|---|---|---|
@@ -66,13 +66,60 @@ Wall time of each testbench run in the CI run of 2026-12-22 on a clean clone, on
 
 The whole CI run (`.ci/run`) took 28.5 min and ended `SIGNOFF OPEN`, every failing row being listed in `signoff/pending`.
 
-Stage delay of one INV-NOR stage with its tap loads at typical (`make stage-table`, run of 2026-12-22, each tap loaded by a grounded gate of the charge of a flip-flop input):
+Stage delay along the line at vmon 1.00 V, from one long launch of rx and line with the flip-flop bank on every tap (`line_delay`; the extracted line from the clean-clone CI run of 2026-12-23, `signoff/line.toml`, the schematic with its estimated wire loads of 1 fF on each tap from a run of 2026-12-23 outside CI). Stage 1 is left out, because its input is rx's launch:
+
+| Line | Corner | Mean stage | Widest stage | Narrowest stage | Turn stage (65) | Widest above mean |
+|---|---|---|---|---|---|---|
+| extracted | typical | 68.85 ps | 69.66 ps (65) | 68.45 ps (103) | 69.66 ps | 1.18% |
+| extracted | slow | 92.17 ps | 93.49 ps (65) | 91.81 ps (2) | 93.49 ps | 1.44% |
+| extracted | fast | 50.19 ps | 51.29 ps (65) | 49.67 ps (68) | 51.29 ps | 2.19% |
+| schematic | typical | 69.97 ps | 70.03 ps (127) | 69.93 ps (118) | 70.00 ps | 0.08% |
+| schematic | slow | 92.12 ps | 92.31 ps (15) | 91.98 ps (79) | 92.09 ps | 0.20% |
+| schematic | fast | 52.17 ps | 52.53 ps (13) | 51.74 ps (86) | 52.20 ps | 0.71% |
+
+The turn is the widest stage of the extracted line at every corner, by about 1 ps, because its n wire hops a row height on Metal2.
+
+Stage delay of one INV-NOR stage with its tap loads at typical, each tap loaded by a grounded gate of the charge of a flip-flop input (`make stage-table`; the schematic with estimated wire loads on 2026-12-22, the extracted line on 2026-12-23):
 
 | vmon (V) | 0.80 | 0.85 | 0.90 | 0.95 | 1.00 | 1.05 | 1.10 | 1.15 | 1.20 |
 |---|---|---|---|---|---|---|---|---|---|
-| stage delay (ps) | 131.6 | 107.9 | 90.8 | 78.0 | 68.3 | 60.6 | 54.5 | 49.5 | 45.4 |
+| schematic (ps) | 131.6 | 107.9 | 90.8 | 78.0 | 68.3 | 60.6 | 54.5 | 49.5 | 45.4 |
+| extracted (ps) | 131.6 | 107.3 | 89.9 | 77.0 | 67.1 | 59.4 | 53.3 | 48.3 | 44.1 |
 
-Runs outside CI (2026-12-22, schematic):
+## Crossings
+
+Each block testbench was run once at the crossings that the specification's ranges allow (`make crossings`, run of 2026-12-23, the line extracted, the other blocks schematics). The targets are those of the plan: duty-cycle distortion within 30 ps, clear asserted at least 1.0 ns after the strobe leaf, the inverter nodes restored before the next launch (rx_unit's margin of tap i8 at 90% of vmon), a passed tap decided well within that gap, and no q or hold error in saff_unit, whose boundary case holds both inputs 10 mV apart about vmon/2 for 3.0 ns.
+
+| Crossing | Process, passives, temp, vdd, vmon | Stage (ps) | DCD (ps) | Clear after leaf (ns) | Restore margin (ns) | Strobe insertion (ps) | Passed tap decided (ps) | Boundary decided (ps) | q, hold errors |
+|---|---|---|---|---|---|---|---|---|---|
+| slow, low rail | ss, wcs, -20 C, 1.08 V, 0.80 V | 220.4 | 6.8 | 1.45 | 0.97 | 312 | 361 | 4012 | 2, 2 |
+| fast, low rail | ff, bcs, 105 C, 1.32 V, 0.80 V | 80.7 | -0.4 | 1.52 | 1.80 | 143 | 155 | 793 | 0, 0 |
+| ss with bcs | ss, bcs, -20 C, 1.08 V, 0.80 V | | 6.8 | 1.16 | 1.27 | | 361 | 4012 | 2, 2 |
+| ss with bcs | ss, bcs, -20 C, 1.08 V, 1.20 V | | 6.8 | 1.18 | 1.56 | | 282 | 1232 | 0, 0 |
+| ff with wcs | ff, wcs, 105 C, 1.32 V, 0.80 V | | -0.4 | 2.07 | 1.26 | | 155 | 793 | 0, 0 |
+| ff with wcs | ff, wcs, 105 C, 1.32 V, 1.20 V | | -0.4 | 2.08 | 1.32 | | 130 | 258 | 0, 0 |
+| sf | sf, typ, 27 C, 1.20 V, 0.80 V | 125.5 | -3.2 | 1.36 | 1.71 | 195 | 231 | 4004 | 2, 2 |
+| sf | sf, typ, 27 C, 1.20 V, 1.20 V | 42.6 | -3.2 | 1.37 | 1.81 | | 177 | 567 | 0, 0 |
+| fs | fs, typ, 27 C, 1.20 V, 0.80 V | 141.9 | 10.5 | 1.53 | 1.44 | 200 | 215 | 2851 | 0, 0 |
+| fs | fs, typ, 27 C, 1.20 V, 1.20 V | 45.5 | 10.5 | 1.54 | 1.64 | | 179 | 403 | 0, 0 |
+| sf, cold | sf, typ, -20 C, 1.08 V, 0.80 V | 136.8 | -4.1 | 1.25 | 1.64 | 245 | 280 | 4002 | 2, 2 |
+| sf, cold | sf, typ, -20 C, 1.08 V, 1.20 V | 42.2 | -4.1 | 1.26 | 1.73 | | 221 | 769 | 0, 0 |
+| fs, cold | fs, typ, -20 C, 1.08 V, 0.80 V | 154.8 | 12.1 | 1.40 | 1.38 | 252 | 260 | 4018 | 2, 2 |
+| fs, cold | fs, typ, -20 C, 1.08 V, 1.20 V | 45.1 | 12.1 | 1.42 | 1.59 | | 222 | 518 | 0, 0 |
+| sf, hot | sf, typ, 105 C, 1.32 V, 0.80 V | 109.1 | -5.1 | 1.58 | 1.60 | 171 | 202 | 2799 | 0, 0 |
+| sf, hot | sf, typ, 105 C, 1.32 V, 1.20 V | 43.0 | -5.1 | 1.59 | 1.67 | | 156 | 416 | 0, 0 |
+| fs, hot | fs, typ, 105 C, 1.32 V, 0.80 V | 121.6 | 9.0 | 1.78 | 1.32 | 175 | 190 | 1205 | 0, 0 |
+| fs, hot | fs, typ, 105 C, 1.32 V, 1.20 V | 45.9 | 9.0 | 1.79 | 1.47 | | 158 | 323 | 0, 0 |
+| vmon over vdd | tt, typ, 27 C, 1.08 V, 1.20 V | 44.1 | 4.6 | 1.46 | 1.53 | 248 | 220 | 522 | 0, 0 |
+| vmon over vdd | ss, wcs, -20 C, 1.08 V, 1.20 V | 53.8 | 6.8 | 1.47 | 1.26 | 312 | 282 | 1232 | 0, 0 |
+| vmon over vdd | ff, bcs, 105 C, 1.08 V, 1.20 V | 35.4 | 0.1 | 1.53 | 1.64 | 199 | 175 | 304 | 0, 0 |
+
+An empty cell is a testbench that the crossing does not reach (no kit passive in the line or the strobe tree, no vmon in the strobe tree). The strobe leaf skew is 0.0 ps at every crossing on the schematic, whose leaves are identical. The stage figure at slow and 0.80 V was taken with the 10 ns transient that the stage testbench now has.
+
+The receiver, the strobe tree and the line meet every target at every crossing. The smallest strobe-to-clear gap is 1.16 ns (ss transistors with bcs passives, 0.80 V) and the smallest restore margin 0.97 ns (slow, 0.80 V). The flip-flop's static boundary case does not decide within 3.0 ns at vmon 0.80 V on ss (either passives), sf at 27 C and -20 C and fs at -20 C, and `make crossings` fails there. At 0.40 V common mode, slow and cold, the 0.5 um input pair carries about 16 nA, so the latch does not start. In the circuit the line keeps running after the strobe, so a boundary tap's inputs part by a full swing within one stage delay, and a tap whose edge crosses at the strobe decides in 346 ps at slow and 0.80 V. The case stands in `signoff/pending` with its figures, and `doc/failures.rst` describes an assist pair that settles it at 23% more tap load.
+
+Runs outside CI (2026-12-22, schematic with estimated wire loads):
+
 
 | Run | Result |
 |---|---|
@@ -81,6 +128,18 @@ Runs outside CI (2026-12-22, schematic):
 | two-cycle whole-circuit run at fast, before the solver options were settled | 17 ns in 530 s with the default solver at reltol 1e-4; 9 ns in 164 s with KLU at reltol 1e-3 |
 
 The block testbenches (`stage`, `rx_unit`, `strobe_unit`, `saff_unit`) carry no row, so `signoff run` does not run them; run them with `signoff sim signoff/jamb_tap.toml BENCH`.
+
+## Drawn line
+
+The line is drawn by `layout/line.py` (gdstk) as one unit array and written to `build/layout/line.gds` by `make layout`. A unit is one INV-NOR stage with its i and n tap wires brought up on Metal2 to the unit's outer edge, where a flip-flop's inputs will abut. The unit pitch is 7.20 um (15 sites of 0.48 um), which holds the flip-flop of the bank as a double-height cell of 15 sites. 128 units sit in two rows of 64, back to back about a shared vmon rail and n-well, the second row turned so that stage 64 hops to stage 65 across one row height at the right end. Stage 128 is the dummy, and its tap loads sit in the place of flip-flop 128. The array is 460.8 um by 13.2 um (6908 um² with the feeds).
+
+![drawn line](doc/line_layout.png)
+
+![the turn from stage 64 to stage 65](doc/line_layout_turn.png)
+
+The vmon and vss spines run on Metal3 and Metal4 in parallel and are fed on Metal5 at both row ends and the centre. The clear spine is fed from the row centre only. Their widths were sized by hand for the 16.2 mA peak that the line draws from vmon when clear falls (power testbench, typical): 5.5 mV on vmon, 5.0 mV on vss and 7.5 mV along the clear spine. Every stage carries a 5.05/0.75 um NMOS capacitor on vmon under its vss spine, which the schematic holds too. The pictures are made by `make layout-plot`.
+
+`signoff run signoff/line.toml` checks the line alone: zero errors in the kit's KLayout DRC deck (antenna and density rules not run), an LVS match of 898 devices and 258 ports, and the stage-delay testbench `line_delay` on the capacitance-only extraction, with the flip-flop bank of `ip/saff_bank.spice` on every tap and rx driving it.
 
 ## Ports
 
@@ -100,7 +159,7 @@ The block testbenches (`stage`, `rx_unit`, `strobe_unit`, `saff_unit`) carry no 
 | Block | File | Rail | Design |
 |---|---|---|---|
 | rx | `ip/rx.spice` | vdd | CMOS inverter receiver and buffers. clear falls soon after the rising edge and returns through a kit rppd resistor discharging a MIM capacitor, about 1.5 ns after the strobe leaves; launch is the complement of clear |
-| line | `ip/line.spice` | vmon | 128 stages of an inverter (2.0 um NMOS) and a NOR2 whose clear PMOS (6 um) sits at the rail end above the data PMOS (3 um); stage 128 is a dummy with the same load |
+| line | `ip/line.spice`, `layout/line.py` | vmon | 128 stages of an inverter (2.0 um NMOS) and a NOR2 whose clear PMOS (6 um) sits at the rail end above the data PMOS (3 um), each with a MOS capacitor on vmon; stage 128 is a dummy with the same load. Drawn as two rows of 64 units |
 | strobe | `ip/strobe.spice` | vdd | a root driver, 2 row drivers, 16 group drivers and 128 leaf drivers, each on a balanced binary wire tree, skewed toward the rising leaf edge |
 | saff_bank | `ip/saff_bank.spice` | vdd | 127 StrongARM sense amplifiers with 0.5 um NMOS inputs, buffered into an SR latch with a keeper that holds q through precharge |
 | logic | `rtl/jamb_tap_logic.sv` | vdd | majority-of-three filter, one-hot edge, seven 64-input OR trees, compare with the target, one register stage on the rising edge |
@@ -114,22 +173,23 @@ Two commands do all set-up and work on a fresh machine with the tools below:
 | Command | What it does |
 |---|---|
 | `make staircase` | the main job: installs the Python packages, builds the logic for ngspice's d_cosim and runs the whole circuit at typical through the nine-cycle staircase of the rail, printing the code of every cycle |
-| `make check` | installs the Python packages of `requirements.txt`, builds everything, runs the tests and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make check` | installs the Python packages of `requirements.txt`, builds everything (the drawn line too), runs the tests and `signoff run` on every configuration in `signoff/` side by side, and prints `signoff/pending` |
 
 `.ci/run` installs what CI needs (apt and pip) and calls `make check`.
 
-The project needs ngspice 45 with d_cosim and Icarus's `ivlng`, Icarus Verilog, Yosys with `read_slang`, OpenSTA, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While any row stands in `signoff/pending` the verdict is `SIGNOFF OPEN`.
+The project needs ngspice 45 with d_cosim and Icarus's `ivlng`, Icarus Verilog, Yosys with `read_slang`, OpenSTA, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, gdstk and pytest, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While any row stands in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
-Other targets: `make sta` times the synthesised logic, `make stage-table` prints the stage delay against vmon, `make droop-phases` runs the staircase at the slow corner with the droop at three phases of the cycle, and `make gap-crossings` runs it with vmon 1.20 V over a 1.08 V core rail. These runs are outside CI.
+Other targets: `make layout` draws the line into `build/layout/line.gds`, `make layout-plot` draws its pictures, `make sta` times the synthesised logic, `make stage-table` prints the stage delay against vmon, `make crossings` runs the block testbenches at the crossings of the specification's ranges (about 55 minutes on eight cores), `make droop-phases` runs the staircase at the slow corner with the droop at three phases of the cycle, and `make gap-crossings` runs it with vmon 1.20 V over a 1.08 V core rail. These runs are outside CI.
 
 ## Status
 
 | View | State |
 |---|---|
 | schematic | all four analog blocks, on sg13_lv transistors |
-| simulation | every binding row that has a testbench, at typical, slow and fast |
+| simulation | every binding row that has a testbench, at typical, slow and fast, with the line extracted |
 | logic | RTL in the staircase through d_cosim; synthesised to kit cells for the power testbench and timed at the slow Liberty corner |
 | model | not built |
-| layout, DRC, LVS, extraction | not built |
+| layout | the line, drawn by script; rx, the strobe tree and the flip-flop bank not drawn |
+| DRC, LVS, extraction | the line: zero DRC errors, LVS match, capacitance-only extraction in every testbench |
 
 Open items, with their reasons, are listed in `signoff/pending`. Design failures met on the way are in `doc/failures.rst` and the review of the plan in `doc/design_review.rst`.
