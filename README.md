@@ -15,19 +15,20 @@ The rising clock edge launches an edge into a line of 128 INV-NOR stages powered
 
 ## Results
 
-The figures of the rows below come from the CI run of 2026-12-22 on a clean clone, with the line as its schematic with estimated wire loads. The line is now drawn, and every testbench of `signoff/jamb_tap.toml` simulates its capacitance-only extraction; the rows' figures on the extracted line are printed by each CI run of `signoff run signoff/jamb_tap.toml`. The line's own configuration, `signoff/line.toml`, ended `SIGNOFF PASS` in the clean-clone CI run of 2026-12-23: widest stage 1.18%, 1.44% and 2.19% above the mean at typical, slow and fast (limit 10%). The extracted staircase at the fast corner (a run of 2026-12-23 outside CI, 28.4 min) read 50, 58, 74, 90, 115, 90, 83, 82, 82 with no reversal, droop latency 1, no wrong flag and a smallest strobe-to-clear gap of 1.52 ns. The power testbench gives 16.2 mA of peak current and 2.11 pC a cycle from vmon at typical (run of 2026-12-23 on the schematic line).
+The rows of `signoff/jamb_tap.toml` are judged on the whole circuit with the drawn line's capacitance-only extraction in place of its schematic; rx, the strobe tree, the flip-flop bank and the logic are schematics and RTL. The figures of the rows come from the CI run of 2026-12-23 on a clean clone (`.ci/run`); the others name their run.
 
 | Row | Limit | Typical | Slow | Fast | Testbench |
 |---|---|---|---|---|---|
 | staircase_monotonic (reversed pairs) | 0 | 0 | 0 | 0 | staircase |
-| step_width (widest step, 0.85 to 1.20 V) | 30 mV max | 7.8 mV | 8.9 mV | 7.2 mV | transfer |
-| slow_separation at 1.00 V, 27 C | 4 LSB min | 13 LSB | | | separation |
-| fast_separation at 1.00 V, 27 C | 4 LSB min | 17 LSB | | | separation |
+| step_width (widest step, 0.85 to 1.20 V) | 30 mV max | 7.5 mV | 8.2 mV | 6.7 mV | transfer |
+| slow_separation at 1.00 V, 27 C | 4 LSB min | 14 LSB | | | separation |
+| fast_separation at 1.00 V, 27 C | 4 LSB min | 19 LSB | | | separation |
 | droop_latency (rising edges) | 2 max | 1 | 1 | 1 | staircase |
 | mismatch_span, 20 seeds at 1.00 V | 3 LSB max | 1 LSB | | | mismatch |
-| power, both rails with logic | 3 mW max | 1.26 mW | | | power |
+| power, both rails with logic | 3 mW max | 1.25 mW | | | power |
 | midscale_typical (code at 1.00 V) | 48 to 80 | 60 | | | staircase |
 | flag_every_corner (wrong flags) | 0 | 0 | 0 | 0 | staircase |
+| stage_uniformity (widest stage above the mean, `signoff/line.toml`) | 10% max | 1.18% | 1.44% | 2.19% | line_delay |
 | model_agreement | 2 LSB max | open: the model is not built | | | |
 | logic rows (bench, reset, slack, route) | | open: not built | | | |
 | fine_step_model (stretch) | 10 mV max | not measured: the model is not built | | | |
@@ -36,37 +37,47 @@ Codes of the staircase, one cycle each, registered by the logic in d_cosim (same
 
 | Rail (V) | 0.80 | 0.85 | 0.95 | 1.05 | 1.20 | 1.05 | 1.05, droop | 1.00 | 1.00 |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 31 | 38 | 52 | 67 | 91 | 67 | 60 | 60 | 60 |
+| typical | 31 | 38 | 53 | 68 | 93 | 68 | 61 | 60 | 60 |
 | slow | 19 | 25 | 38 | 52 | 75 | 52 | 45 | 45 | 45 |
-| fast | 49 | 56 | 72 | 88 | 111 | 88 | 80 | 80 | 80 |
+| fast | 50 | 58 | 74 | 90 | 115 | 90 | 83 | 82 | 82 |
+
+The schematic with estimated wire loads read 31, 38, 52, 67, 91, 67, 60, 60, 60 at typical, 19, 25, 38, 52, 75, 52, 45, 45, 45 at slow and 49, 56, 72, 88, 111, 88, 80, 80, 80 at fast (CI run of 2026-12-22). The extracted line runs 1 to 4% faster than that schematic (stage delays below).
 
 Other figures of the same CI run:
 
 | Figure | Typical | Slow | Fast | Testbench |
 |---|---|---|---|---|
-| smallest strobe-to-clear gap over the staircase | 1.44 ns | 1.44 ns | 1.53 ns | staircase |
-| strobe-to-launch window | 4.006 ns | 4.016 ns | 3.987 ns | transfer |
-| strobe leaf skew | 0.4 ps | 1.0 ps | 0.5 ps | transfer |
-| widest and narrowest stage at 1.025 V | 66.0 and 65.2 ps | 85.9 and 84.4 ps | 50.0 and 49.3 ps | transfer |
+| smallest strobe-to-clear gap over the staircase | 1.44 ns | 1.45 ns | 1.52 ns | staircase |
+| strobe-to-launch window at the leaf | 4.021 ns | 4.034 ns | 3.997 ns | transfer |
+| flip-flop aperture after the leaf, 0.85 and 1.20 V | 96.6 and 54.8 ps | 128.1 and 68.0 ps | 76.0 and 46.8 ps | transfer |
+| transfer codes at 0.85, 0.95, 1.05, 1.20 V | 38, 52, 67, 91 | 25, 38, 51, 74 | 57, 73, 89, 115 | transfer |
+| whole-core codes at the same rails | 38, 52, 67, 91 | 25, 38, 51, 73 | 57, 73, 89, 115 | transfer |
+| largest difference of the two | 0 LSB | 1 LSB | 0 LSB | transfer |
 | taps below saturation without a bracketed crossing | 0 | 0 | 0 | transfer |
-| code at 1.00 V, one launch, ss / tt / ff at 27 C | 45 / 58 / 75 | | | separation |
-| sigma of the 20 mismatch counts | 0.37 LSB | | | mismatch |
-| sigma of tap 40's launch-to-crossing time | 9.1 ps | | | mismatch |
-| core rail and monitored rail power | 1.00 and 0.26 mW | | | power |
+| code at 1.00 V, one cycle, ss / tt / ff at 27 C | 45 / 59 / 78 | | | separation |
+| sigma of the 20 mismatch counts | 0.47 LSB | | | mismatch |
+| sigma of tap 40's launch-to-crossing time | 7.8 ps | | | mismatch |
+| core rail and monitored rail power | 1.00 and 0.25 mW | | | power |
+| peak current and charge a cycle from vmon | 14.7 mA, 2.01 pC | | | power |
 
-Wall time of each testbench run in the CI run of 2026-12-22 on a clean clone, on this machine's eight cores; every simulation is one ngspice thread, and transfer, separation and mismatch run three simulations at once:
+The transfer testbench counts taps against the strobe leaf's window plus the flip-flops' aperture, which it bisects at each rail point with one flip-flop fed the recorded leaf edge and tap edge. Every whole-circuit testbench integrates with Gear steps of at most 20 ps, which reads codes near the top of the range 1 to 2 LSB low against a converged run (runs outside CI, 2026-12-23; `doc/failures.rst`); the testbenches share that setting, so their codes compare on equal numerics.
+
+Wall time of each testbench in the same CI run, on this machine's eight cores with both configurations running side by side; every simulation is one ngspice thread, and transfer, separation and mismatch run three simulations at once:
 
 | Testbench | Typical | Slow | Fast |
 |---|---|---|---|
-| staircase | 24.7 min | 20.2 min | 28.4 min |
-| transfer | 8.7 min | 8.6 min | 8.9 min |
-| separation | 2.1 min | | |
-| mismatch | 9.9 min | | |
-| power | 8.9 min | | |
+| staircase | 34.8 min | 28.9 min | 37.1 min |
+| transfer | 18.8 min | 18.5 min | 18.8 min |
+| separation | 5.1 min |  |  |
+| mismatch | 18.6 min |  |  |
+| power | 14.6 min |  |  |
+| line_delay | 6.4 min | 6.7 min | 6.2 min |
 
-The whole CI run (`.ci/run`) took 28.5 min and ended `SIGNOFF OPEN`, every failing row being listed in `signoff/pending`.
+The whole CI run (`.ci/run`) took 39.0 min of wall time and 199 min of CPU time (user), and ended `SIGNOFF OPEN` for `signoff/jamb_tap.toml` and `SIGNOFF PASS` for `signoff/line.toml`. The CPU time is over the project's aim of 180 minutes; the three staircases (about 27 CPU minutes each), transfer (about 21 a corner) and mismatch (about 30) carry most of it.
 
-Stage delay along the line at vmon 1.00 V, from one long launch of rx and line with the flip-flop bank on every tap (`line_delay`; the extracted line from the clean-clone CI run of 2026-12-23, `signoff/line.toml`, the schematic with its estimated wire loads of 1 fF on each tap from a run of 2026-12-23 outside CI). Stage 1 is left out, because its input is rx's launch:
+Two planted faults are caught in the same run: flip-flop inputs wired crossed (`tests/faults/saff_inputs_crossed.patch`) fail slow_separation, and a via left out of the line's unit (`tests/faults/line_i_via_missing.patch`) fails the line's LVS.
+
+Stage delay along the line at vmon 1.00 V, from one long launch of rx and line with the flip-flop bank on every tap (`line_delay`; the extracted line from the same CI run, the schematic with its estimated wire loads of 1 fF on each tap from a run of 2026-12-23 outside CI). Stage 1 is left out, because its input is rx's launch:
 
 | Line | Corner | Mean stage | Widest stage | Narrowest stage | Turn stage (65) | Widest above mean |
 |---|---|---|---|---|---|---|
