@@ -4,9 +4,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR ?= /tmp
 
-.PHONY: all deps rtl synth sta staircase check test signoff stage-table droop-phases gap-crossings clean
+.PHONY: all deps rtl synth sta flow staircase check test signoff stage-table droop-phases gap-crossings clean
 
-all: deps rtl synth sta
+all: deps rtl flow
 
 # python packages the testbenches and tests import
 deps: build/.deps
@@ -23,8 +23,8 @@ build/rtl/jamb_tap_cosim.vvp: rtl/jamb_tap_cosim.sv rtl/jamb_tap_logic.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-# synthesis to kit cells, and their SPICE for the power testbench
-synth: build/syn/jamb_tap_logic_cells.spice
+# quick synthesis of the bare netlist, and its static timing at the slow Liberty corner with 5% derate
+synth: build/syn/jamb_tap_logic.json
 
 build/syn/slow.lib:
 	mkdir -p $(@D)
@@ -33,15 +33,33 @@ build/syn/slow.lib:
 build/syn/jamb_tap_logic.json: syn/synth.ys rtl/jamb_tap_logic.sv build/syn/slow.lib
 	yosys -q -l build/syn/synth.log -s syn/synth.ys
 
-build/syn/jamb_tap_logic_cells.spice: build/syn/jamb_tap_logic.json syn/to_spice.py
-	$(PYTHON) syn/to_spice.py $< jamb_tap_logic $(KIT_CELLS)/spice/sg13g2_stdcell.spice $@
-
-# static timing of the synthesised logic at the slow Liberty corner with 5% derate
 sta: build/syn/sta.log
 
 build/syn/sta.log: syn/sta.tcl build/syn/jamb_tap_logic.json
 	sta -no_splash -exit syn/sta.tcl > $@
 	grep '^setup_slack_ns' $@
+
+# the logic through the stock OpenROAD flow, and the routed netlist as kit cells for the power testbench
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/jamb_tap_logic/base
+FLOW_INPUTS := syn/flow.sh syn/config.mk syn/jamb_tap_logic.sdc syn/make_tracks.tcl syn/fastroute.tcl syn/flow_figures.py rtl/jamb_tap_logic.sv
+# pins in the order of the logic's instance line in benches/power.sp
+LOGIC_PORTS := clk_logic,rst_n,q,target,code,up,down
+
+flow: build/flow/jamb_tap_logic_cells.spice
+
+build/flow/figures.txt: $(FLOW_INPUTS)
+	mkdir -p $(@D)
+	bash syn/flow.sh build/flow > $@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
+	cat $@
+
+# filler cells have no devices, and the flow's netlist leaves them out
+build/flow/jamb_tap_logic.json: build/flow/figures.txt
+	yosys -q -l build/flow/read_final.log -p "read_liberty -lib $(KIT_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \
+		read_verilog $(FLOW_RESULTS)/6_final.v; hierarchy -check -top jamb_tap_logic; write_json $@"
+
+build/flow/jamb_tap_logic_cells.spice: build/flow/jamb_tap_logic.json syn/to_spice.py
+	$(PYTHON) syn/to_spice.py $< jamb_tap_logic $(KIT_CELLS)/spice/sg13g2_stdcell.spice $@ --ports $(LOGIC_PORTS)
 
 # the line's layout, drawn by script
 .PHONY: layout layout-plot
@@ -115,3 +133,35 @@ crossings:
 	$(CROSSING_SIM) signoff/crossings/high_rail.toml stage rx_unit saff_unit --out $(CROSSING_OUT)/high_rail || status=1; \
 	$(CROSSING_SIM) signoff/crossings/high_rail.toml strobe_unit --corner $(HIGH_RAIL_STROBE) --out $(CROSSING_OUT)/high_rail_strobe || status=1; \
 	exit $$status
+
+# runs outside CI: a continuous ramp of vmon from 0.80 to 1.20 V through the whole circuit in four
+# segments side by side, and the code at three clk_in duty cycles; signoff/extra is not in $(CONFIGS)
+.PHONY: ramp duty-cycle
+
+ramp: deps rtl layout
+	signoff sim signoff/extra/whole_core.toml ramp --corner typical
+
+duty-cycle: deps layout
+	signoff sim signoff/extra/whole_core.toml duty_cycle --corner typical
+
+# the logic's self-checking testbench and reset test in Icarus; each fails unless its count is zero
+.PHONY: logic-bench logic-reset
+LOGIC_OUT := build/logic
+
+logic-bench:
+	bash tests/logic/run.sh logic_bench $(LOGIC_OUT)
+	grep -q '^failures = 0$$' $(LOGIC_OUT)/logic_bench.log
+
+logic-reset:
+	bash tests/logic/run.sh logic_reset $(LOGIC_OUT)
+	grep -q '^unknown_outputs = 0$$' $(LOGIC_OUT)/logic_reset.log
+
+# the model at one corner while working, and the datasheet's plots from the last sign-off run
+.PHONY: model plots
+MODEL_CORNER ?= typical
+
+model: deps layout
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNER)
+
+plots: deps
+	$(PYTHON) doc/plots.py build/signoff/jamb_tap/spec doc

@@ -1,8 +1,8 @@
-* power of both rails over two cycles, with the logic as synthesised kit cells
+* power of both rails over two cycles, with the logic as the routed netlist of kit cells
 
 .option klu method=gear reltol=1e-3
 .include $ROOT/ip/jamb_tap_core.spice
-.include $ROOT/build/syn/jamb_tap_logic_cells.spice
+.include $ROOT/build/flow/jamb_tap_logic_cells.spice
 
 * rails ramp up from zero, so the run starts from power-up and needs no operating point
 Vdd vdd_core 0 pwl(0 0 0.2n {vdd})

@@ -211,8 +211,13 @@ def launch_deck(header_text, netlist, probes, high_phase, stop):
     ]) + "\n"
 
 
-def cycle_deck(header_text, netlist, root, probes, stop):
-    """One normal cycle of the whole core, each q loaded as the logic loads it; probes are saved to cycle.txt."""
+def cycle_deck(header_text, netlist, root, probes, stop, duty=0.5):
+    """One normal cycle of the whole core, each q loaded as the logic loads it; probes are saved to cycle.txt.
+
+    duty is clk_in's high time over its 8 ns period, between the 50% crossings of its 100 ps edges."""
+    if not 0.1 <= duty <= 0.9:
+        raise SpiceError(f"clock duty cycle {duty} is outside 0.1 to 0.9")
+    width = duty * 8e-9 - 0.1e-9
     saved = " ".join(probe(name, "" if name.startswith("q") else "xcore.") for name in probes)
     loads = [f"Xload{k} q{k}_b q{k} vdd_core 0 sg13g2_inv_4" for k in range(1, TAPS + 1)]
     return "\n".join([
@@ -225,7 +230,7 @@ def cycle_deck(header_text, netlist, root, probes, stop):
         "* rails ramp up from zero, so the run starts from power-up and needs no operating point",
         "Vdd vdd_core 0 pwl(0 0 0.2n {vdd})",
         "Vmon vmon_rail 0 pwl(0 0 0.2n {vmon})",
-        "Vclk clk_source 0 pulse(0 {vdd} 1.95n 0.1n 0.1n 3.9n 8n)",
+        f"Vclk clk_source 0 pulse(0 {{vdd}} 1.95n 0.1n 0.1n {width * 1e9:.4g}n 8n)",
         "Rclk clk_source clk_in 50",
         instance("core", ["clk_in"] + names("q") + ["clk_logic", "vmon_rail", "vdd_core", "0"], "jamb_tap_core"),
         "* each q carries about five x1 inputs of the synthesised logic, taken as one inv_4",

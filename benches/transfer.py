@@ -13,13 +13,14 @@ from separation import cycle_code
 from waves import WaveError, crossings, first_after, read_wrdata, sample
 
 POINTS = np.array([0.85, 0.875, 0.90, 0.95, 1.00, 1.05, 1.10, 1.15, 1.20])
-# the first also gives the leaf edge of every aperture run
-CORE_POINTS = [1.05, 0.85, 0.95, 1.20]
+# One whole-core cycle gives the leaf edge of every aperture run and a code to compare with. The
+# model testbench compares whole-core codes at the five staircase levels.
+CORE_POINTS = [1.05]
 WIDEST_AT = 1.00
 # the slow corner's strobe leaf rises near 6.7 ns, and its decisions are read 1 ns later
 CYCLE_STOP = 8.0e-9
 # long enough for every tap whose step lies in the range to cross at the lower bracketing point
-LAUNCH_STOP = 8.5e-9
+LAUNCH_STOP = 7.5e-9
 
 # recorded edges, from their 50% crossing
 EDGE_BEFORE = 0.4e-9
@@ -51,13 +52,13 @@ def tap_delays(waves, high):
 
 
 def leaf_crossings(waves, high):
-    """Each strobe leaf's rising 50% crossing after the launch."""
+    """The launch and each strobe leaf's rising 50% crossing after the clock edge; a leaf may lead the launch."""
     launch = spice.launch_time(waves, high)
     leaves = []
     for k in range(1, 129):
-        rising = first_after(crossings(waves["time"], waves[f"strobe{k}"], high / 2), launch)
+        rising = first_after(crossings(waves["time"], waves[f"strobe{k}"], high / 2), spice.FIRST_EDGE)
         if rising is None:
-            raise WaveError(f"strobe leaf {k} never rose after the launch")
+            raise WaveError(f"strobe leaf {k} never rose after the clock edge")
         leaves.append(rising)
     return launch, np.array(leaves)
 

@@ -126,7 +126,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - typical: 87 taps inside the leaf window at 1.20 V where the staircase registers 91, 57 against 60 at 1.00 V; the gap grows as the stage gets faster, as a fixed sampling delay of about 150 ps behind the strobe leaf would give
      - serious for the model and the datasheet
      - the transfer testbench bisects one flip-flop's aperture at each rail point (a recorded tap edge swept past a recorded leaf edge) and counts against the leaf window plus that aperture, 97 ps at 0.85 V and 55 ps at 1.20 V at typical; most of the rest of the gap was the 20 ps Gear step, which every whole-circuit testbench now shares, so codes are compared on equal numerics
-     - ``transfer`` prints its codes and the whole-core codes at 0.85, 0.95, 1.05 and 1.20 V and ``core_difference_lsb`` at every corner (0 at typical)
+     - ``model`` counts with the same window (the leaf plus a fitted aperture) and compares with whole-core launches at the five staircase levels at every corner (``model_agreement``); ``transfer`` prints its code and a whole-core code at 1.05 V and ``core_difference_lsb`` at every corner
    * - 20
      - The clear release pulls a current spike from the monitored rail
      - all 128 clear PMOS charge their stack nodes at once when clear falls; a thin drawn vmon or vss rail would tilt the release along the row, and capacitance-only extraction does not see it

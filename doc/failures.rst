@@ -94,3 +94,8 @@ Transfer codes below the whole circuit's
 ----------------------------------------
 
 At 1.20 V typical the transfer testbench counted 87 taps inside the strobe leaf's window where the staircase registered 91. Two causes add up. A flip-flop still registers a tap that crosses after its strobe leaf's 50% point, by 48 ps at 1.20 V and 89 ps at 0.85 V (typical), so the leaf window was about one tap short. The larger part came from the solver. With Gear steps of up to 20 ps the line runs about 4% slow at 1.20 V against a run converged at 1 ps (164 ps at tap 92), and how slow depends on the breakpoints that other sources add to a deck, so with the drawn line a whole-core cycle read 91 where converged runs read 94 and the staircase 93. The testbench now measures the aperture at each rail point with one flip-flop fed the recorded leaf edge and tap edge, and counts each point's taps against the leaf window plus that aperture. Run with trapezoidal steps of at most 5 ps, its codes equalled those of whole-core cycles at 0.85, 0.95, 1.05 and 1.20 V at typical and came within 1 LSB at fast. That setting costs three times the CPU time, which the staircase can't afford, so every whole-circuit testbench keeps the 20 ps Gear steps and the transfer testbench compares its codes with whole-core cycles on the same numerics. Codes near the top of the range therefore read 1 to 2 LSB low in every testbench alike.
+
+Routed logic netlist out of port order
+--------------------------------------
+
+The flow writes the routed logic with its ports in the order clk_logic, down, rst_n, up, code, q, target, where the power testbench wires them in the order of the RTL, so the converted subcircuit would have joined the flip-flop bank's outputs to the wrong pins without any error. Its clock tree also adds dummy inverter loads whose outputs are left open, which the conversion refused. The SPICE conversion now takes the port order from the Makefile and fails unless it names every port exactly once, and an open output pin gets a node of its own.

@@ -86,6 +86,15 @@ def test_window_needs_a_launch():
         transfer.window(waves, 1.2)
 
 
+def test_window_of_a_strobe_ahead_of_the_launch_is_negative():
+    time = np.linspace(0, 8e-9, 8001)
+    edge = spice.FIRST_EDGE
+    waves = {"time": time, "launch": np.where(time > edge + 0.35e-9, 1.2, 0.0)}
+    waves.update({f"strobe{k}": np.where(time > edge + 0.25e-9, 1.2, 0.0) for k in range(1, 129)})
+    window, _ = transfer.window(waves, 1.2)
+    assert window == pytest.approx(-0.1e-9, abs=2e-12)
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_window_and_skew(order):
     time = np.linspace(0, 8e-9, 8001)
