@@ -36,10 +36,7 @@ def rail_tag(rail):
 def main():
     probes = ["strobe1"] + spice.names("q")
     try:
-        folder = Path(spice.setting("DIR"))
-        header_path = spice.setting("HEADER")
-        netlist = spice.setting("NETLIST")
-        high = float(spice.setting("VDD"))
+        folder, header_path, netlist, high = spice.settings()
         root = Path(__file__).resolve().parents[1]
 
         def cycle(point):

@@ -144,10 +144,7 @@ def reversals(rails, codes):
 
 def main():
     try:
-        folder = Path(spice.setting("DIR"))
-        header_path = spice.setting("HEADER")
-        netlist = spice.setting("NETLIST")
-        high = float(spice.setting("VDD"))
+        folder, header_path, netlist, high = spice.settings()
         root = Path(__file__).resolve().parents[1]
         text = spice.header(header_path)
 

@@ -27,6 +27,11 @@ def setting(name):
     return value
 
 
+def settings():
+    """The run folder, header, netlist and core rail that signoff hands a command testbench."""
+    return Path(setting("DIR")), setting("HEADER"), setting("NETLIST"), float(setting("VDD"))
+
+
 def header(path, vmon=None, vdd=None, temp=None, process=None, mismatch=False, seed=None):
     """The corner's header, with the monitored rail, core rail, temperature, process section or seed replaced."""
     text = Path(path).read_text()

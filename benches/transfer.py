@@ -16,11 +16,14 @@ POINTS = np.array([0.85, 0.875, 0.90, 0.95, 1.00, 1.05, 1.10, 1.15, 1.20])
 # One whole-core cycle gives the leaf edge of every aperture run and a code to compare with. The
 # model testbench compares whole-core codes at the five staircase levels.
 CORE_POINTS = [1.05]
+# The aperture is bisected at these points and interpolated in stage delay at the others, because it
+# follows the tap's slew, which follows the stage delay.
+APERTURE_POINTS = [0.85, 1.00, 1.20]
 WIDEST_AT = 1.00
 # the slow corner's strobe leaf rises near 6.7 ns, and its decisions are read 1 ns later
 CYCLE_STOP = 8.0e-9
 # long enough for every tap whose step lies in the range to cross at the lower bracketing point
-LAUNCH_STOP = 7.5e-9
+LAUNCH_STOP = 8.5e-9
 
 # recorded edges, from their 50% crossing
 EDGE_BEFORE = 0.4e-9
@@ -151,6 +154,29 @@ def aperture(folder, header_text, netlist, strobe, tap, high):
     return bisect(decide, EARLIEST, LATEST, BISECTION_STEPS)
 
 
+def stage_delay(delays):
+    """Median step between neighbouring taps' crossing times."""
+    steps = np.diff(np.asarray(delays, dtype=float))
+    steps = steps[np.isfinite(steps)]
+    if steps.size == 0:
+        raise WaveError("no two neighbouring taps crossed")
+    return float(np.median(steps))
+
+
+def interpolate_apertures(stages, apertures):
+    """Each point's aperture, linear in stage delay between the points where it was bisected (nan elsewhere)."""
+    stages = np.asarray(stages, dtype=float)
+    apertures = np.asarray(apertures, dtype=float)
+    known = np.isfinite(apertures)
+    if np.sum(known) < 2:
+        raise WaveError("the aperture needs bisecting at two or more points")
+    order = np.argsort(stages[known])
+    inside = (stages >= stages[known].min()) & (stages <= stages[known].max())
+    if not np.all(inside | known):
+        raise WaveError("a point's stage delay lies outside those where the aperture was bisected")
+    return np.where(known, apertures, np.interp(stages, stages[known][order], apertures[known][order]))
+
+
 def codes(delays, window_s):
     """Taps crossed inside the window at each rail point; the window is one for all or one for each point."""
     delays = np.nan_to_num(np.asarray(delays, dtype=float), nan=np.inf)
@@ -195,10 +221,11 @@ def step_widths(voltages):
 Measured = namedtuple("Measured", "delays apertures windows skews core_codes")
 
 
-def measure(folder, header_path, netlist, high, rails=POINTS, core_rails=CORE_POINTS):
+def measure(folder, header_path, netlist, high, rails=POINTS, core_rails=CORE_POINTS, aperture_rails=APERTURE_POINTS):
     """Tap delays and flip-flop apertures at each rail, and the leaf window, skew and code of a whole-core cycle at each core rail.
 
-    The leaf edge and the window that picks each point's boundary tap come from the first core rail."""
+    The aperture is bisected at the aperture rails and interpolated at the others. The leaf edge and the
+    window that picks each point's boundary tap come from the first core rail."""
     folder = Path(folder)
     root = Path(__file__).resolve().parents[1]
     base = spice.header(header_path)
@@ -220,6 +247,8 @@ def measure(folder, header_path, netlist, high, rails=POINTS, core_rails=CORE_PO
         spice.run(run, "launch", text)
         waves = read_wrdata(run / "launch.txt", launch_probes)
         delays = tap_delays(waves, high)
+        if not np.any(np.abs(np.asarray(aperture_rails) - rail) < 1e-9):
+            return delays, float("nan")
         _, (window_s, _), strobe = reference.result()
         tap = boundary_tap(delays, window_s)
         return delays, aperture(run / "aperture", base, netlist, strobe, tap_edge(waves, high, tap), high)
@@ -231,9 +260,10 @@ def measure(folder, header_path, netlist, high, rails=POINTS, core_rails=CORE_PO
         cores = [job.result() for job in cores]
         points = [job.result() for job in points]
 
+    delays = np.array([delays for delays, _ in points])
     return Measured(
-        delays=np.array([delays for delays, _ in points]),
-        apertures=np.array([offset for _, offset in points]),
+        delays=delays,
+        apertures=interpolate_apertures([stage_delay(row) for row in delays], [offset for _, offset in points]),
         windows=np.array([window_s for _, (window_s, _), _ in cores]),
         skews=np.array([skew for _, (_, skew), _ in cores]),
         core_codes={rail: code for rail, (code, _, _) in zip(core_rails, cores)})
@@ -280,7 +310,8 @@ def main():
     print(f"window_spread_ps = {np.ptp(measured.windows) * 1e12:.2f}")
     print(f"leaf_skew_ps = {np.max(measured.skews) * 1e12:.2f}")
     for rail, offset, limit in zip(POINTS, measured.apertures, effective):
-        print(f"aperture_{rail_name(rail)}_ps = {offset * 1e12:.1f}")
+        bisected = "" if np.any(np.abs(np.asarray(APERTURE_POINTS) - rail) < 1e-9) else "interpolated_"
+        print(f"{bisected}aperture_{rail_name(rail)}_ps = {offset * 1e12:.1f}")
         print(f"effective_window_{rail_name(rail)}_ns = {limit * 1e9:.4f}")
     for rail, code in zip(POINTS, found):
         print(f"code_{rail_name(rail)} = {code}")

@@ -85,6 +85,8 @@ A flip-flop whose inputs sit 10 mV apart around vmon/2 did not decide within 3.0
 
 It is not fixed. Equal bleed devices beside the input pair made the latch fire, but they pulled the inner nodes to ground, the pair lost its drain voltage, and the decision went the wrong way. A 0.15 um PMOS pair sourced from the strobe, whose drains drive 0.2 um assist NMOS beside the input pair, settled every static boundary tried within 2.91 ns. It costs 23% more tap load and eight more devices in each flip-flop, and near vmon 1.05 V on the slow corner, where both pairs sit near threshold at the 1.08 V core rail, it leaves only 0.09 ns to the 3.0 ns check. In the circuit the line keeps running after the strobe, so a boundary tap's inputs reach full swing within one stage delay, and a tap crossing at the strobe decides within 346 ps at the slow corner and 0.80 V.
 
+A third attempt turned the sense amplifier over. Its input pair is PMOS, with the same 0.5/0.13 um gate on each tap, under a 2 um PMOS tail on the inverted strobe. The outputs are discharged while the strobe is low and the lower input wins, so the gate on i[k] drives the set side, one inverter drives the pull-up of q and two drive its pull-down. The inner nodes have no discharge devices, and the flip-flop keeps its 23 devices. Each tap sees 0.53 to 0.56 fF instead of 0.61 to 0.62 fF. The boundary then decided at every crossing with vmon 0.80 V, within 0.92 ns on ss at -20 C, and at the three corners at 1.00 V (1.91 ns slow, 0.42 ns typical, 0.25 ns fast). It stalls near the top of the range instead. With vmon 1.20 V over a 1.08 V core rail, on ss at -20 C (either passives) and on fs at -20 C, the gates of the pair sit only 0.48 V below the rail and each input carries about 130 nA on ss, so the boundary gives 2 wrong q and 2 hold errors. On ss at -20 C it decided in 2.73 ns at 1.05 V and not at all from 1.10 V. A passed tap decided in at most 380 ps, up to 98 ps later than before, because the drive of the pair no longer rises with vmon and the strobe passes one more inverter. Each flip-flop takes 41 fJ a cycle at typical against 25 fJ, about 0.26 mW more for the bank. It is not adopted, because it moves the stall from the bottom of the vmon range to the top.
+
 Stage testbench too short at slow and 0.80 V
 --------------------------------------------
 

@@ -120,10 +120,7 @@ Xlogic_load logic_b clk_logic vdd_core 0 sg13g2_inv_4"""
 
 def main():
     try:
-        folder = Path(spice.setting("DIR"))
-        header_path = spice.setting("HEADER")
-        netlist = spice.setting("NETLIST")
-        high = float(spice.setting("VDD"))
+        folder, header_path, netlist, high = spice.settings()
         corner = spice.setting("CORNER")
         probes = launch_probes()
         core_probes = ["launch"] + spice.names("strobe", 128) + spice.names("q")

@@ -344,7 +344,8 @@ def test_measure_runs_every_deck_and_finds_the_aperture(tmp_path, monkeypatch):
 
     monkeypatch.setattr(spice, "run", run)
     rails = [0.9, 1.1]
-    measured = transfer.measure(tmp_path, header, "cells.spice", 1.2, rails=rails, core_rails=[1.1, 0.9])
+    measured = transfer.measure(tmp_path, header, "cells.spice", 1.2, rails=rails, core_rails=[1.1, 0.9],
+                                aperture_rails=rails)
     assert measured.apertures == pytest.approx([late, late], abs=1.5e-12)
     assert measured.windows == pytest.approx([4.0e-9, 4.0e-9], abs=1e-12)
     assert measured.delays[0][9] == pytest.approx(10 * stage_delay(0.9), abs=1e-12)
@@ -365,3 +366,37 @@ def test_core_difference_picks_the_largest_in_either_order(core_codes):
 def test_core_difference_needs_a_rail_point(core_codes):
     with pytest.raises(ValueError):
         transfer.core_difference(transfer.POINTS, np.arange(9), core_codes)
+
+
+def test_stage_delay_is_the_median_step():
+    delays = np.array([70e-12, 140e-12, 210e-12, 400e-12, 470e-12, np.nan])
+    assert transfer.stage_delay(delays) == pytest.approx(70e-12)
+
+
+def test_stage_delay_needs_two_crossings():
+    with pytest.raises(WaveError):
+        transfer.stage_delay([70e-12, np.nan, np.nan])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_apertures_interpolate_in_stage_delay(order):
+    stages = np.array([100e-12, 80e-12, 60e-12, 40e-12])[::order]
+    apertures = np.array([90e-12, np.nan, np.nan, 50e-12])[::order]
+    found = transfer.interpolate_apertures(stages, apertures)
+    expected = np.array([90e-12, 90e-12 - 40e-12 / 3, 90e-12 - 80e-12 / 3, 50e-12])[::order]
+    assert found == pytest.approx(expected, abs=1e-15)
+
+
+def test_apertures_outside_the_bisected_range_fail():
+    with pytest.raises(WaveError):
+        transfer.interpolate_apertures([100e-12, 80e-12, 120e-12], [90e-12, 70e-12, np.nan])
+
+
+def test_apertures_need_two_bisections():
+    with pytest.raises(WaveError):
+        transfer.interpolate_apertures([100e-12, 80e-12], [90e-12, np.nan])
+
+
+def test_aperture_points_are_rail_points():
+    for rail in transfer.APERTURE_POINTS:
+        assert np.min(np.abs(transfer.POINTS - rail)) < 1e-9

@@ -188,9 +188,9 @@ Two commands do all set-up and work on a fresh machine with the tools below:
 
 `.ci/run` installs what CI needs (apt and pip) and calls `make check`.
 
-The project needs ngspice 45 with d_cosim and Icarus's `ivlng`, Icarus Verilog, Yosys with `read_slang`, OpenSTA, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, gdstk and pytest, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While any row stands in `signoff/pending` the verdict is `SIGNOFF OPEN`.
+The project needs ngspice 45 with d_cosim and Icarus's `ivlng`, Icarus Verilog, Yosys with `read_slang`, OpenSTA, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, gdstk, Matplotlib and pytest, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While any row stands in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
-Other targets: `make layout` draws the line into `build/layout/line.gds`, `make layout-plot` draws its pictures, `make sta` times the synthesised logic, `make stage-table` prints the stage delay against vmon, `make crossings` runs the block testbenches at the crossings of the specification's ranges (about 55 minutes on eight cores), `make droop-phases` runs the staircase at the slow corner with the droop at three phases of the cycle, and `make gap-crossings` runs it with vmon 1.20 V over a 1.08 V core rail. These runs are outside CI.
+Other targets: `make flow` takes the logic through the OpenROAD flow into `build/flow` (part of `make check`), `make model` runs the model testbench at one corner (`MODEL_CORNER=slow`), `make logic-bench` and `make logic-reset` run the logic's testbenches in Icarus, `make plots` draws the datasheet's plots from the last `signoff run`, `make ramp` runs the continuous ramp and `make duty-cycle` the duty-cycle runs of the datasheet, `make layout` draws the line into `build/layout/line.gds`, `make layout-plot` draws its pictures, `make sta` times the bare Yosys netlist, `make stage-table` prints the stage delay against vmon, `make crossings` runs the block testbenches at the crossings of the specification's ranges (about 55 minutes on eight cores), `make droop-phases` runs the staircase at the slow corner with the droop at three phases of the cycle, and `make gap-crossings` runs it with vmon 1.20 V over a 1.08 V core rail. These runs are outside CI.
 
 ## Status
 
@@ -198,8 +198,8 @@ Other targets: `make layout` draws the line into `build/layout/line.gds`, `make 
 |---|---|
 | schematic | all four analog blocks, on sg13_lv transistors |
 | simulation | every binding row that has a testbench, at typical, slow and fast, with the line extracted |
-| logic | RTL in the staircase through d_cosim; synthesised to kit cells for the power testbench and timed at the slow Liberty corner |
-| model | not built |
+| logic | RTL in the staircase through d_cosim; self-checking testbench and reset test in Icarus; routed by the stock OpenROAD flow, whose netlist the power testbench simulates as kit cells |
+| model | `model/`, fitted at each corner by the model testbench and compared with the whole core |
 | layout | the line, drawn by script; rx, the strobe tree and the flip-flop bank not drawn |
 | DRC, LVS, extraction | the line: zero DRC errors, LVS match, capacitance-only extraction in every testbench |
 
