@@ -29,14 +29,14 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - Row turns make three stages much slower
      - four rows of 32 put a full row of wire on three stages
      - serious
-     - two rows of 64 back to back, one turn of a row height; the line is not drawn yet, so the schematic has no turn
-     - ``transfer`` prints ``widest_stage_ps`` and ``narrowest_stage_ps``; the drawn line is open in signoff/pending
+     - two rows of 64 back to back, one turn of a row height, drawn by ``layout/line.py``; the model carries a turn term fitted from the extracted line
+     - ``stage_uniformity`` in ``signoff/line.toml`` (the turn is the widest stage, 1.2 to 2.2% above the mean on the extraction); ``model`` prints ``turn_ratio`` and meets ``model_agreement`` at every corner
    * - 4
      - A binary-search mux encoder misses timing
      - six mux levels in series, about 3.3 ns plus compare against 3.0 ns
      - serious
      - majority filter, one-hot edge and 64-input OR trees
-     - ``make sta``: synthesised netlist at the slow Liberty corner with 5% derate, 0.455 ns of setup slack with q arriving 4.7 ns after clk_logic
+     - ``logic_flow``: the routed logic in the stock OpenROAD flow at the slow and fast Liberty corners with 5% derate, 0.370 ns of setup slack with q arriving 4.7 ns after clk_logic
    * - 5
      - The transfer testbench loses crossings it interpolates
      - between two rail points the code moves 4 to 7 LSB, so those taps cross after the strobe at the lower point
@@ -138,7 +138,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - a 45% or 55% duty cycle moves the window by 0.4 ns, about 6 LSB at 1.00 V typical
      - minor
      - none in the circuit, because the window is the high phase by design
-     - not run yet: the datasheet's sensitivity in LSB per percent, from a whole-circuit run at two duty cycles, comes with the datasheet and is listed in ``signoff/pending``
+     - ``make duty-cycle``: whole-core cycles at 45, 50 and 55% at typical give 0.70, 1.10 and 1.80 LSB per percent at 0.85, 1.00 and 1.20 V; the model prints the sensitivity at every rail point and corner, and the datasheet gives both
 
 Budget after the first cut
 --------------------------

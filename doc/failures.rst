@@ -101,3 +101,8 @@ Routed logic netlist out of port order
 --------------------------------------
 
 The flow writes the routed logic with its ports in the order clk_logic, down, rst_n, up, code, q, target, where the power testbench wires them in the order of the RTL, so the converted subcircuit would have joined the flip-flop bank's outputs to the wrong pins without any error. Its clock tree also adds dummy inverter loads whose outputs are left open, which the conversion refused. The SPICE conversion now takes the port order from the Makefile and fails unless it names every port exactly once, and an open output pin gets a node of its own.
+
+Transfer launch cut too short
+-----------------------------
+
+The transfer testbench's long launch was cut from 8.5 to 7.5 ns to save CPU time. At the slow corner one tap below saturation then had no crossing at the lower of its two bracketing rail points, and the testbench failed on ``missing_brackets``. The launch is back at 8.5 ns, which costs about 8 s of CPU time a launch. The time was found instead by bisecting the aperture at 0.85, 1.00 and 1.20 V only and interpolating it in stage delay at the six other points.

@@ -1,0 +1,746 @@
+jamb-tap
+========
+
+Per-cycle critical-path replica monitor on IHP SG13G2
+
+Design
+------
+
+jamb-tap measures the speed of a processor's scalable rail (vmon, 0.80 to 1.20 V) once in every cycle of a 125 MHz clock and returns it as a 7-bit code, with an up, hold or down flag against a static target code. A regulator therefore sees a droop within two cycles.
+
+The rising edge of clk_in launches an edge into a line of 128 INV-NOR stages powered from vmon. The falling edge fires 127 StrongARM flip-flops on the core rail (vdd), each comparing a stage's NOR node n[k] with its inverter node i[k], so the bank holds a thermometer code of how far the edge travelled in the high phase. While clk_in is low the NOR inputs hold every stage cleared, and each cycle starts from the same state. Logic on the core rail removes single bubbles, encodes the thermometer code and compares the code with the target.
+
+.. code-block:: text
+
+               +---------+ launch  +------------------------------+ i1..i127, n1..n127 +-----------+ q1..q127 +-------+
+    clk_in --->|   rx    |-------->| line: 128 INV-NOR stages     |------------------->| saff_bank |--------->| logic |--> code[6:0]
+    (vdd)      | (vdd)   |-------->| (vmon), clear on NOR inputs  |                    | (vdd)     |          | (vdd) |--> up, down
+               |         | clear   +------------------------------+                    +-----------+          +-------+
+               |         |-- strobe_root -->[ strobe: tree of 149 drivers, 128 leaves ]--strobe1..127-->^  clk_logic -->^   target[6:0]
+               +---------+-- clk_logic -------------------------------------------------------------------------------^
+
+The code is untrimmed. It rises with vmon, is lower on a slow die and counts the receiver's duty-cycle distortion, because the window runs from the rising to the falling edge of clk_in. Mapping codes to millivolts belongs to the controller.
+
+.. list-table:: Blocks
+   :header-rows: 1
+   :widths: 12 20 8 60
+
+   * - Block
+     - Source
+     - Rail
+     - Design
+   * - rx
+     - ``ip/rx.spice``
+     - vdd
+     - CMOS inverter receiver with buffers. clear falls soon after the rising edge and returns through a kit rppd resistor discharging a MIM capacitor, about 1.5 ns after the strobe; launch is the complement of clear
+   * - line
+     - ``ip/line.spice``, ``layout/line.py``
+     - vmon
+     - 128 stages of an inverter and a NOR2 whose wide clear PMOS sits at the rail end, each with a MOS capacitor on vmon; stage 128 is a dummy. Drawn and extracted
+   * - strobe
+     - ``ip/strobe.spice``
+     - vdd
+     - balanced tree of 149 inverting drivers with 128 equal leaves
+   * - saff_bank
+     - ``ip/saff_bank.spice``
+     - vdd
+     - 127 StrongARM sense amplifiers with 0.5 um NMOS inputs, buffered into an SR latch that holds q through precharge
+   * - logic
+     - ``rtl/jamb_tap_logic.sv``
+     - vdd
+     - majority-of-three filter, one-hot edge, seven 64-input OR trees, compare with the target, one register stage on the rising edge of clk_logic
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 66
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - clk_in
+     - input
+     - vdd
+     - 125 MHz clock, 50% duty cycle
+   * - rst_n
+     - input
+     - vdd
+     - asynchronous reset of the logic, active low
+   * - target[6:0]
+     - input
+     - vdd
+     - static target code
+   * - code[6:0]
+     - output
+     - vdd
+     - registered code, 0 to 127, saturating at 127
+   * - up, down
+     - output
+     - vdd
+     - up is asserted while code < target, down while code > target; neither means hold
+   * - vmon
+     - supply
+     - 0.80 to 1.20 V
+     - monitored rail, feeds the line only
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V
+     - core rail, feeds rx, strobe, saff_bank and the logic
+   * - vss
+     - ground
+     -
+     - common
+
+Operation and timing
+--------------------
+
+The code of a cycle is the number of taps whose edge has crossed when the flip-flops sample, so it is the sampling window divided by the stage delay, at most 127. The window runs from the launch at stage 1 to the strobe leaves, plus the flip-flops' aperture, the latest crossing after the leaf that a flip-flop still registers as passed. The window is set by the core rail and does not depend on vmon, while the aperture shrinks as the tap edges get faster. The code sampled at a falling edge is registered at the next rising edge of clk_logic, so a droop that starts just after a launch reaches the code at the second rising edge after it.
+
+The corners are typical (tt, vdd 1.20 V, 27 C), slow (ss, vdd 1.08 V, -20 C, passives wcs) and fast (ff, vdd 1.32 V, 105 C, passives bcs). Unless noted, figures come from the clean-clone CI run of 2026-12-23 (``.ci/run``, ``signoff run``), with the drawn line's capacitance-only extraction in the whole circuit and rx, the strobe tree and the flip-flop bank as schematics.
+
+.. list-table:: Timing at vmon 1.00 V
+   :header-rows: 1
+   :widths: 46 12 12 12 18
+
+   * - Quantity
+     - Typical
+     - Slow
+     - Fast
+     - Testbench
+   * - launch to the mean strobe leaf (ns)
+     - 4.0219
+     - 4.0346
+     - 3.9976
+     - model
+   * - strobe leaf skew (ps)
+     - 0.15
+     - 0.23
+     - 0.15
+     - model
+   * - flip-flop aperture after the leaf (ps)
+     - 69.5
+     - 87.0
+     - 59.2
+     - model
+   * - stage delay (ps)
+     - 68.843
+     - 92.164
+     - 50.189
+     - model
+   * - smallest strobe-to-clear gap over the staircase, 0.80 to 1.20 V (ns)
+     - 1.4379
+     - 1.4478
+     - 1.5228
+     - staircase
+   * - rising edges from a 50 mV droop to a settled code
+     - 1
+     - 1
+     - 1
+     - staircase
+
+Transfer
+--------
+
+Code against vmon at each corner. The model column comes from the model of the section below, fitted at the same corner. The tap-crossing column counts each tap's crossing time from one long launch of rx and the extracted line against the leaf window plus the flip-flop aperture bisected at that rail (``transfer``). The whole-core column is one normal cycle of rx, the extracted line, strobe tree and flip-flop bank, read through the logic's encoding (``model``), and the staircase column is the code registered by the logic in d_cosim (``staircase``), where the rail visits that level. Every figure is from transistors on the extracted line except the model's.
+
+.. list-table:: Code at typical (tt, vdd 1.20 V, 27 C)
+   :header-rows: 1
+   :widths: 16 16 22 18 28
+
+   * - vmon (V)
+     - model
+     - tap crossings
+     - whole core
+     - staircase
+   * - 0.80
+     - 31
+     -
+     - 31
+     - 31
+   * - 0.85
+     - 38
+     - 38
+     - 38
+     - 38
+   * - 0.875
+     - 41
+     - 41
+     -
+     -
+   * - 0.90
+     - 45
+     - 45
+     -
+     -
+   * - 0.95
+     - 52
+     - 52
+     - 52
+     - 53
+   * - 1.00
+     - 59
+     - 59
+     -
+     - 60 / 60
+   * - 1.05
+     - 67
+     - 67
+     - 67
+     - 68 / 68
+   * - 1.10
+     - 75
+     - 75
+     -
+     -
+   * - 1.15
+     - 83
+     - 83
+     -
+     -
+   * - 1.20
+     - 91
+     - 91
+     - 91
+     - 93
+
+.. list-table:: Code at slow (ss, vdd 1.08 V, -20 C)
+   :header-rows: 1
+   :widths: 16 16 22 18 28
+
+   * - vmon (V)
+     - model
+     - tap crossings
+     - whole core
+     - staircase
+   * - 0.80
+     - 19
+     -
+     - 19
+     - 19
+   * - 0.85
+     - 25
+     - 25
+     - 25
+     - 25
+   * - 0.875
+     - 28
+     - 28
+     -
+     -
+   * - 0.90
+     - 31
+     - 31
+     -
+     -
+   * - 0.95
+     - 38
+     - 38
+     - 38
+     - 38
+   * - 1.00
+     - 44
+     - 44
+     -
+     - 45 / 45
+   * - 1.05
+     - 52
+     - 51
+     - 51
+     - 52 / 52
+   * - 1.10
+     - 59
+     - 59
+     -
+     -
+   * - 1.15
+     - 66
+     - 66
+     -
+     -
+   * - 1.20
+     - 74
+     - 74
+     - 73
+     - 75
+
+.. list-table:: Code at fast (ff, vdd 1.32 V, 105 C)
+   :header-rows: 1
+   :widths: 16 16 22 18 28
+
+   * - vmon (V)
+     - model
+     - tap crossings
+     - whole core
+     - staircase
+   * - 0.80
+     - 50
+     -
+     - 50
+     - 50
+   * - 0.85
+     - 57
+     - 57
+     - 57
+     - 58
+   * - 0.875
+     - 61
+     - 61
+     -
+     -
+   * - 0.90
+     - 65
+     - 65
+     -
+     -
+   * - 0.95
+     - 73
+     - 73
+     - 73
+     - 74
+   * - 1.00
+     - 81
+     - 81
+     -
+     - 82 / 82
+   * - 1.05
+     - 89
+     - 89
+     - 89
+     - 90 / 90
+   * - 1.10
+     - 98
+     - 98
+     -
+     -
+   * - 1.15
+     - 107
+     - 106
+     -
+     -
+   * - 1.20
+     - 115
+     - 115
+     - 115
+     - 115
+
+
+.. image:: transfer.png
+   :alt: code against vmon per corner, model and transistors
+
+The plots of this manual are drawn by ``doc/plots.py`` (``make plots``) from the logs of the CI run named above, and the layout pictures by ``make layout-plot``.
+
+The widest code step from 0.85 to 1.20 V, from the tap-crossing times, is 7.468 mV at typical, 8.234 mV at slow and 6.680 mV at fast, against the specification's 30 mV. The model's widest step below 1.00 V at typical is 7.688 mV, which meets the stretch goal of 10 mV.
+
+Staircase and droop
+-------------------
+
+The staircase testbench runs the whole circuit from power-up through a warm-up cycle and nine cycles at 0.80, 0.85, 0.95, 1.05, 1.20, 1.05, 1.05, 1.00 and 1.00 V, with a 50 mV droop to 1.00 V starting 0.2 ns after the seventh cycle's launch. The rail steps land in the low phase through a 1 ohm source.
+
+.. list-table:: Registered code of each cycle
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Cycle (vmon)
+     - Typical
+     - Slow
+     - Fast
+   * - 1 (0.80 V)
+     - 31
+     - 19
+     - 50
+   * - 2 (0.85 V)
+     - 38
+     - 25
+     - 58
+   * - 3 (0.95 V)
+     - 53
+     - 38
+     - 74
+   * - 4 (1.05 V)
+     - 68
+     - 52
+     - 90
+   * - 5 (1.20 V)
+     - 93
+     - 75
+     - 115
+   * - 6 (1.05 V)
+     - 68
+     - 52
+     - 90
+   * - 7 (1.05, droop V)
+     - 61
+     - 45
+     - 83
+   * - 8 (1.00 V)
+     - 60
+     - 45
+     - 82
+   * - 9 (1.00 V)
+     - 60
+     - 45
+     - 82
+   * - reversed pairs (specification 0)
+     - 0
+     - 0
+     - 0
+   * - wrong flags (specification 0)
+     - 0
+     - 0
+     - 0
+
+
+.. image:: staircase.png
+   :alt: registered code of every staircase cycle per corner
+
+No code pair is out of rail order, and no up, hold or down flag disagrees with the code against the target of 60 at any corner.
+
+Model
+-----
+
+The model (``model/equations.py``) counts the taps k whose crossing time falls inside their flip-flop's window:
+
+.. code-block:: text
+
+    t_k(V)  = t1(V) + (k - 1) tau(V) + turn(k)
+    tau(V)  = tau0 V / (V - Vt)^alpha
+    t1(V)   = first_offset + first_slope tau(V)
+    turn(k) = turn_ratio tau(V) for k >= 65, else 0
+    W_k(V)  = W + s_k + aperture_offset + aperture_slope tau(V)
+    code(V) = number of k in 1..127 with t_k(V) <= W_k(V)
+
+The model testbench (``model/model_bench.py``) fits it at each corner from block simulations at that corner: one long launch of rx and the extracted line with the flip-flop bank as tap loads at 0.80, 1.00 and 1.20 V gives tau, t1 and the turn at each rail, from a straight-line fit of the crossing times against k; a bisection of one flip-flop's aperture with the recorded leaf and tap edges gives the aperture at the same rails; and the whole-core cycles give the window W and each leaf's offset s_k. It then compares the model's code with the whole core at the five staircase levels.
+
+.. list-table:: Fitted parameters
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Typical
+     - Slow
+     - Fast
+   * - tau0 (ps)
+     - 21.7005
+     - 20.5057
+     - 24.6830
+   * - Vt (V)
+     - 0.4320
+     - 0.5460
+     - 0.2715
+   * - alpha
+     - 2.0411
+     - 1.9032
+     - 2.2403
+   * - first_offset (ps)
+     - 35.08
+     - 62.52
+     - 19.39
+   * - first_slope
+     - 0.0678
+     - 0.0603
+     - 0.0944
+   * - turn_ratio
+     - 0.0148
+     - 0.0222
+     - 0.0146
+   * - W (ns)
+     - 4.0219
+     - 4.0346
+     - 3.9976
+   * - spread of s_k (ps)
+     - 0.15
+     - 0.23
+     - 0.15
+   * - aperture_offset (ps)
+     - 25.60
+     - 38.81
+     - 18.13
+   * - aperture_slope
+     - 0.6453
+     - 0.5255
+     - 0.8184
+
+.. list-table:: Model against the whole core at the staircase levels (model / whole core)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - vmon (V)
+     - Typical
+     - Slow
+     - Fast
+   * - 0.80
+     - 31 / 31
+     - 19 / 19
+     - 50 / 50
+   * - 0.85
+     - 38 / 38
+     - 25 / 25
+     - 57 / 57
+   * - 0.95
+     - 52 / 52
+     - 38 / 38
+     - 73 / 73
+   * - 1.05
+     - 67 / 67
+     - 52 / 51
+     - 89 / 89
+   * - 1.20
+     - 91 / 91
+     - 74 / 73
+     - 115 / 115
+   * - worst error (LSB, specification 2)
+     - 0
+     - 1
+     - 0
+
+
+The model and the runs it is fitted to and compared with share the whole-circuit testbenches' solver setting (Gear, steps of at most 20 ps). That setting reads the line slow near the top of the range: one whole-core cycle at 1.20 V typical reads 91 with it and 94 with steps of at most 5 ps, and the staircase, whose d_cosim events and rail steps add breakpoints, reads 93 (runs of 2026-12-23 outside CI). Against the staircase's own codes of the same CI run the model differs by up to 2 LSB at typical (91 against 93 at 1.20 V) and 1 LSB at slow and fast. A whole-core run of three cycles at a steady 1.20 V read 91 in each, so a cycle's code does not depend on the cycle before it.
+
+Temperature
+-----------
+
+Stage delay of the extracted line with its tap loads at typical process and vdd 1.20 V, at both ends of the temperature range, from short launches in the model testbench (same CI run). The code moves inversely with the stage delay. The window was not simulated at the temperature ends.
+
+.. list-table:: Stage delay (ps) at typical process
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - vmon (V)
+     - -20 C
+     - 27 C
+     - 105 C
+   * - 0.80
+     - 145.423
+     - 133.565
+     - 115.735
+   * - 1.00
+     - 70.436
+     - 68.843
+     - 65.826
+   * - 1.20
+     - 44.359
+     - 44.631
+     - 44.785
+
+
+From 0.80 to 1.00 V the stage is faster hot than cold. At 1.20 V it is 1% slower hot, so the temperature coefficient of the code changes sign just below the top of the range. The slow and fast corners carry their own temperatures (-20 C and 105 C) in the tables above.
+
+Mismatch
+--------
+
+Twenty fixed-seed launches of rx and the extracted line with tap loads at 1.00 V and typical, each counting the taps past mid-rail when strobe_root rises, span 1 LSB (specification: 3 LSB at most). The counts have a sigma of 0.470 LSB, and tap 40's launch-to-crossing time a sigma of 7.814 ps (``mismatch``). The model testbench's four short mismatch launches give a stage-delay sigma of 1.238 ps. With independent stages that predicts 7.8 ps at tap 40, as measured, and 0.138 LSB at the code. The counts' larger sigma comes from whole taps, because the 20 counts take two neighbouring values.
+
+Duty cycle
+----------
+
+The window is the high phase of clk_in, so the code counts its duty cycle. One percent of duty cycle moves the falling edge by 80 ps, and the model gives the sensitivity as 80 ps over the stage delay:
+
+.. list-table:: Code change per percent of duty cycle (LSB, model)
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - vmon (V)
+     - Typical
+     - Slow
+     - Fast
+   * - 0.80
+     - 0.599
+     - 0.359
+     - 0.971
+   * - 0.85
+     - 0.731
+     - 0.476
+     - 1.119
+   * - 0.875
+     - 0.800
+     - 0.537
+     - 1.195
+   * - 0.90
+     - 0.870
+     - 0.601
+     - 1.272
+   * - 0.95
+     - 1.014
+     - 0.732
+     - 1.431
+   * - 1.00
+     - 1.162
+     - 0.868
+     - 1.594
+   * - 1.05
+     - 1.315
+     - 1.009
+     - 1.762
+   * - 1.10
+     - 1.471
+     - 1.153
+     - 1.933
+   * - 1.15
+     - 1.630
+     - 1.300
+     - 2.108
+   * - 1.20
+     - 1.792
+     - 1.449
+     - 2.287
+
+
+A whole-circuit check at typical (``make duty-cycle``, run of 2026-12-23 outside CI: one whole-core cycle at each duty cycle and rail, read through the logic's encoding) agrees with the model (0.731, 1.162 and 1.792 LSB per percent) within 0.07 LSB per percent:
+
+.. list-table:: Whole-core code against clk_in's duty cycle at typical
+   :header-rows: 1
+   :widths: 20 16 16 16 32
+
+   * - vmon (V)
+     - 45%
+     - 50%
+     - 55%
+     - LSB per percent (least squares)
+   * - 0.85
+     - 34
+     - 38
+     - 41
+     - 0.70
+   * - 1.00
+     - 54
+     - 59
+     - 65
+     - 1.10
+   * - 1.20
+     - 82
+     - 91
+     - 100
+     - 1.80
+
+A clock source with 45/55 distortion therefore moves the code by about 6 LSB at 1.00 V and 9 LSB at 1.20 V, which the controller sees as a change of rail.
+
+Jitter estimate
+---------------
+
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the jitter below is an estimate: the noise at a switching node from ``.noise`` with the node held at mid-rail (100 kHz to 1 THz), divided by the slew of that node in the launch at 1.00 V. The stage uses the schematic stage with its next stage and two idle flip-flops as loads, the receiver its first inverter's output with the 50 ohm source. The code's jitter adds the stages below the edge and both edges of the receiver independently.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Estimate at vmon 1.00 V
+     - Typical
+     - Slow
+     - Fast
+   * - one stage (fs rms)
+     - 134.17
+     - 160.82
+     - 132.05
+   * - receiver, each edge (fs rms)
+     - 49.63
+     - 47.22
+     - 63.96
+   * - code (LSB rms)
+     - 0.0150
+     - 0.0116
+     - 0.0237
+
+The strobe tree's and the launch buffers' own noise is not included.
+
+Power
+-----
+
+Average supply power over two cycles of the whole circuit at typical, vmon 1.00 V and vdd 1.20 V, with the logic as the routed netlist of kit cells (``power``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Figure
+     - Typical
+   * - core rail, rx, strobe tree, flip-flops and logic (mW)
+     - 1.03364
+   * - monitored rail, the line (mW)
+     - 0.249642
+   * - total (mW, specification 3 mW at most)
+     - 1.28328
+   * - peak current from vmon, when clear falls (mA)
+     - 15.2484
+   * - charge from vmon a cycle (pC)
+     - 1.99761
+
+The vmon rail of a regulator must hold the peak at the clear release with its own decoupling. The drawn line carries a 5.05/0.75 um MOS capacitor on vmon at every stage.
+
+Logic
+-----
+
+The logic takes the 127 decisions at the falling edge, fills single bubbles with a majority of three over each tap and its neighbours (tap 0 passed and tap 128 not reached are implied), marks the one tap where the filtered code steps from passed to not reached, forms each code bit as the OR of the marked taps whose index has that bit set, and compares the code with the target. Code, up and down are registered on the rising edge of clk_logic and cleared by rst_n.
+
+The logic goes through the kit's stock OpenROAD flow (``syn/flow.sh``, ``syn/config.mk``) with the slow and fast Liberty corners and a 5% derate, with q taken as arriving 4.7 ns after clk_logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure
+     - Value
+     - Testbench
+   * - worst setup slack, slow and fast corners, 5% derate (ns)
+     - 0.370
+     - logic_flow
+   * - worst hold slack, slow and fast corners, 5% derate (ns)
+     - 0.075
+     - logic_flow
+   * - detailed-route violations
+     - 0
+     - logic_flow
+   * - routed cells, fillers left out
+     - 857
+     - logic_flow
+   * - failed checks of the self-checking testbench, of 144174
+     - 0
+     - logic_bench
+   * - outputs unknown after reset
+     - 0
+     - logic_reset
+
+The self-checking testbench (``tests/logic/logic_bench.sv``) compares the registered outputs with a reference model written as a loop over the majority votes, for every thermometer code against every target, a single bubble at every position on both sides of the edge of every code, all zeros, all ones, seeded patterns of separated bubbles and resets in both clock phases. Two bubbles next to each other leave two edges after the filter, and the code is then the OR of both indices; the testbench does not drive such patterns.
+
+Layout
+------
+
+The line is drawn by ``layout/line.py`` (gdstk) as 128 units of 7.20 um pitch in two rows of 64, back to back about a shared vmon rail, the second row turned so that the edge hops one row height from stage 64 to stage 65. The array is 460.8 um by 13.2 um. It has no DRC error in the kit's KLayout deck (antenna and density rules not run), and its LVS matches (898 devices). On the extraction the turn is the widest stage, 1.175% above the mean at typical, 1.435% at slow and 2.189% at fast (``signoff/line.toml``).
+
+.. image:: line_layout.png
+   :alt: drawn line
+
+The flip-flop bank, the strobe tree and rx are not drawn yet, so the macro's area is not known. The routed logic holds 8417 um² of standard cells in a die of 198 by 198 um (33% used).
+
+Continuous ramp
+---------------
+
+``make ramp`` drives vmon through the whole circuit at typical from 0.80 to 1.20 V at 10 mV a cycle, with the logic in d_cosim and the rail through its 1 ohm source. The ramp is split into four segments of ten cycles run side by side, each after one warm-up cycle held at its start voltage, so the segments join without a gap (run of 2026-12-23 outside CI, 40 min wall and 109 min of CPU time while other runs shared the machine). Every one of the 40 cycles raised the code by 1 or 2 LSB, with no reversal, including across the joins:
+
+.. list-table:: Registered code of each ramp cycle, vmon at launch 0.80 V + 10 mV per cycle
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Cycles (vmon at launch)
+     - Codes
+   * - 1 to 10 (0.80 to 0.89 V)
+     - 32 33 34 36 37 38 40 41 42 44
+   * - 11 to 20 (0.90 to 0.99 V)
+     - 45 47 48 50 51 53 55 56 58 59
+   * - 21 to 30 (1.00 to 1.09 V)
+     - 61 62 64 66 67 69 70 72 74 75
+   * - 31 to 40 (1.10 to 1.19 V)
+     - 77 78 80 82 83 85 86 88 90 91
+
+The rail is about 5 mV higher at the strobe than at the launch. The slow and fast corners were not run.
+
+Unmet and open items
+--------------------
+
+Every binding row of the specification is met at every corner it names (``SIGNOFF PASS`` for both configurations in the CI run above). ``signoff/pending`` holds one item, a crossing case of the flip-flop's own testbench, not a row:
+
+- the static boundary case of ``saff_unit`` (inputs held 10 mV apart about vmon/2 for 3.0 ns) does not decide at vmon 0.80 V on ss at -20 C, sf at 27 C and -20 C, fs at -20 C and tt, and at 0.90 and 1.00 V on the slow corner (``make crossings``, 2026-12-23). Three attempts are recorded in the project's failure notes: bleed devices beside the input pair decided wrongly, a PMOS assist pair settled every case at 23% more tap load and 0.09 ns of margin near 1.05 V slow, and a PMOS-input sense amplifier settled the low end but stalls at vmon 1.20 V over a 1.08 V core rail on ss and fs at -20 C. In the circuit the line keeps running after the strobe, so a tap whose edge crosses at the strobe decides within 346 ps at slow and 0.80 V.
+
+Not done yet: the flip-flop bank, the strobe tree and rx are not drawn, so their wiring is estimated and the macro has no layout. The line's extraction is capacitance only, so rail resistance is covered by hand sizing (5.5 mV on vmon at the peak current). The slow and fast corners were not run on the continuous ramp or the duty-cycle check. The jitter figures are estimates from ``.noise``.

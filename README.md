@@ -15,23 +15,27 @@ The rising clock edge launches an edge into a line of 128 INV-NOR stages powered
 
 ## Results
 
-The rows of `signoff/jamb_tap.toml` are judged on the whole circuit with the drawn line's capacitance-only extraction in place of its schematic; rx, the strobe tree, the flip-flop bank and the logic are schematics and RTL. The figures of the rows come from the CI run of 2026-12-23 on a clean clone (`.ci/run`); the others name their run.
+The rows of `signoff/jamb_tap.toml` are judged on the whole circuit with the drawn line's capacitance-only extraction in place of its schematic; rx, the strobe tree, the flip-flop bank and the logic are schematics and RTL. The figures come from the CI run of 2026-12-23 on a clean clone (`.ci/run`). The reference manual with the transfer tables, the model, power, mismatch, temperature, duty cycle, jitter and the logic's timing is `doc/datasheet.rst`.
 
 | Row | Limit | Typical | Slow | Fast | Testbench |
 |---|---|---|---|---|---|
 | staircase_monotonic (reversed pairs) | 0 | 0 | 0 | 0 | staircase |
-| step_width (widest step, 0.85 to 1.20 V) | 30 mV max | 7.5 mV | 8.2 mV | 6.7 mV | transfer |
+| step_width (widest step, 0.85 to 1.20 V) | 30 mV max | 7.468 mV | 8.234 mV | 6.680 mV | transfer |
 | slow_separation at 1.00 V, 27 C | 4 LSB min | 14 LSB | | | separation |
 | fast_separation at 1.00 V, 27 C | 4 LSB min | 19 LSB | | | separation |
 | droop_latency (rising edges) | 2 max | 1 | 1 | 1 | staircase |
 | mismatch_span, 20 seeds at 1.00 V | 3 LSB max | 1 LSB | | | mismatch |
-| power, both rails with logic | 3 mW max | 1.25 mW | | | power |
+| power, both rails with the routed logic | 3 mW max | 1.28 mW | | | power |
+| model_agreement (model against whole-core cycles at the five staircase levels) | 2 LSB max | 0 LSB | 1 LSB | 0 LSB | model |
 | midscale_typical (code at 1.00 V) | 48 to 80 | 60 | | | staircase |
 | flag_every_corner (wrong flags) | 0 | 0 | 0 | 0 | staircase |
-| stage_uniformity (widest stage above the mean, `signoff/line.toml`) | 10% max | 1.18% | 1.44% | 2.19% | line_delay |
-| model_agreement | 2 LSB max | open: the model is not built | | | |
-| logic rows (bench, reset, slack, route) | | open: not built | | | |
-| fine_step_model (stretch) | 10 mV max | not measured: the model is not built | | | |
+| logic_bench (failed checks) | 0 | 0 of 144174 | | | logic_bench |
+| logic_reset (unknown outputs) | 0 | 0 | | | logic_reset |
+| logic_setup_slack, slow and fast Liberty, 5% derate | 0 ns min | 0.370 ns | | | logic_flow |
+| logic_hold_slack, slow and fast Liberty, 5% derate | 0 ns min | 0.075 ns | | | logic_flow |
+| logic_route (detailed-route violations) | 0 | 0 | | | logic_flow |
+| stage_uniformity (widest stage above the mean, `signoff/line.toml`) | 10% max | 1.175% | 1.435% | 2.189% | line_delay |
+| fine_step_model (stretch, widest step below 1.00 V, model) | 10 mV max | 7.688 mV | | | model |
 
 Codes of the staircase, one cycle each, registered by the logic in d_cosim (same CI run):
 
@@ -41,41 +45,25 @@ Codes of the staircase, one cycle each, registered by the logic in d_cosim (same
 | slow | 19 | 25 | 38 | 52 | 75 | 52 | 45 | 45 | 45 |
 | fast | 50 | 58 | 74 | 90 | 115 | 90 | 83 | 82 | 82 |
 
-The schematic with estimated wire loads read 31, 38, 52, 67, 91, 67, 60, 60, 60 at typical, 19, 25, 38, 52, 75, 52, 45, 45, 45 at slow and 49, 56, 72, 88, 111, 88, 80, 80, 80 at fast (CI run of 2026-12-22). The extracted line runs 1 to 4% faster than that schematic (stage delays below).
+The model testbench compares the model with one whole-core cycle at each staircase level. Against the staircase's own codes the model differs by up to 2 LSB at typical (91 against 93 at 1.20 V) and 1 LSB at slow and fast. The shared 20 ps Gear step reads single cycles low near the top of the range (one cycle at 1.20 V typical reads 94 with 5 ps steps), as the datasheet's model section describes.
 
-Other figures of the same CI run:
-
-| Figure | Typical | Slow | Fast | Testbench |
-|---|---|---|---|---|
-| smallest strobe-to-clear gap over the staircase | 1.44 ns | 1.45 ns | 1.52 ns | staircase |
-| strobe-to-launch window at the leaf | 4.021 ns | 4.034 ns | 3.997 ns | transfer |
-| flip-flop aperture after the leaf, 0.85 and 1.20 V | 96.6 and 54.8 ps | 128.1 and 68.0 ps | 76.0 and 46.8 ps | transfer |
-| transfer codes at 0.85, 0.95, 1.05, 1.20 V | 38, 52, 67, 91 | 25, 38, 51, 74 | 57, 73, 89, 115 | transfer |
-| whole-core codes at the same rails | 38, 52, 67, 91 | 25, 38, 51, 73 | 57, 73, 89, 115 | transfer |
-| largest difference of the two | 0 LSB | 1 LSB | 0 LSB | transfer |
-| taps below saturation without a bracketed crossing | 0 | 0 | 0 | transfer |
-| code at 1.00 V, one cycle, ss / tt / ff at 27 C | 45 / 59 / 78 | | | separation |
-| sigma of the 20 mismatch counts | 0.47 LSB | | | mismatch |
-| sigma of tap 40's launch-to-crossing time | 7.8 ps | | | mismatch |
-| core rail and monitored rail power | 1.00 and 0.25 mW | | | power |
-| peak current and charge a cycle from vmon | 14.7 mA, 2.01 pC | | | power |
-
-The transfer testbench counts taps against the strobe leaf's window plus the flip-flops' aperture, which it bisects at each rail point with one flip-flop fed the recorded leaf edge and tap edge. Every whole-circuit testbench integrates with Gear steps of at most 20 ps, which reads codes near the top of the range 1 to 2 LSB low against a converged run (runs outside CI, 2026-12-23; `doc/failures.rst`); the testbenches share that setting, so their codes compare on equal numerics.
-
-Wall time of each testbench in the same CI run, on this machine's eight cores with both configurations running side by side; every simulation is one ngspice thread, and transfer, separation and mismatch run three simulations at once:
+The whole CI run (`.ci/run`) took 39.8 min of wall time and 219 min of CPU time (user) on this machine's eight cores, and ended `SIGNOFF PASS` for `signoff/jamb_tap.toml` and for `signoff/line.toml`. The CPU time is over the project's aim of 180 minutes. Wall time of each testbench in the same run, with both configurations side by side (every simulation is one ngspice thread; transfer, separation, mismatch and model run three at once, and the OpenROAD flow two threads):
 
 | Testbench | Typical | Slow | Fast |
 |---|---|---|---|
-| staircase | 34.8 min | 28.9 min | 37.1 min |
-| transfer | 18.8 min | 18.5 min | 18.8 min |
-| separation | 5.1 min |  |  |
-| mismatch | 18.6 min |  |  |
-| power | 14.6 min |  |  |
-| line_delay | 6.4 min | 6.7 min | 6.2 min |
+| staircase | 33.0 min | 28.4 min | 34.8 min |
+| transfer | 12.0 min | 11.9 min | 12.4 min |
+| model | 10.8 min | 8.5 min | 8.6 min |
+| mismatch | 16.6 min | | |
+| power | 16.3 min | | |
+| separation | 4.2 min | | |
+| logic_flow | 4.8 min | | |
+| logic_bench, logic_reset | 0.5 min | | |
+| line_delay (`signoff/line.toml`) | 5.4 min | 5.7 min | 5.0 min |
 
-The whole CI run (`.ci/run`) took 39.0 min of wall time and 199 min of CPU time (user), and ended `SIGNOFF OPEN` for `signoff/jamb_tap.toml` and `SIGNOFF PASS` for `signoff/line.toml`. The CPU time is over the project's aim of 180 minutes; the three staircases (about 27 CPU minutes each), transfer (about 21 a corner) and mismatch (about 30) carry most of it.
+The build runs the OpenROAD flow once more for the power testbench's netlist (3.0 min wall, 3.9 min of CPU time).
 
-Two planted faults are caught in the same run: flip-flop inputs wired crossed (`tests/faults/saff_inputs_crossed.patch`) fail slow_separation, and a via left out of the line's unit (`tests/faults/line_i_via_missing.patch`) fails the line's LVS.
+Four planted faults are caught in the same run: flip-flop inputs wired crossed (`tests/faults/saff_inputs_crossed.patch`) and the strobe root's second inverter gated from the wrong phase (`tests/faults/strobe_root_phase.patch`) fail slow_separation, a via left out of the line's unit (`tests/faults/line_i_via_missing.patch`) fails the line's LVS, and a majority term dropped from the bubble filter (`tests/faults/logic_majority_term_dropped.patch`) fails logic_bench. The strobe-phase fault moves the model's `window_ns` from 4.02 ns to -0.03 ns at typical (one whole-core cycle of the patched rx, outside CI), because the strobe leaves then rise 33 ps ahead of the launch.
 
 Stage delay along the line at vmon 1.00 V, from one long launch of rx and line with the flip-flop bank on every tap (`line_delay`; the extracted line from the same CI run, the schematic with its estimated wire loads of 1 fF on each tap from a run of 2026-12-23 outside CI). Stage 1 is left out, because its input is rx's launch:
 
@@ -127,7 +115,7 @@ Each block testbench was run once at the crossings that the specification's rang
 
 An empty cell is a testbench that the crossing does not reach (no kit passive in the line or the strobe tree, no vmon in the strobe tree). The strobe leaf skew is 0.0 ps at every crossing on the schematic, whose leaves are identical. The stage figure at slow and 0.80 V was taken with the 10 ns transient that the stage testbench now has.
 
-The receiver, the strobe tree and the line meet every target at every crossing. The smallest strobe-to-clear gap is 1.16 ns (ss transistors with bcs passives, 0.80 V) and the smallest restore margin 0.97 ns (slow, 0.80 V). The flip-flop's static boundary case does not decide within 3.0 ns at vmon 0.80 V on ss (either passives), sf at 27 C and -20 C and fs at -20 C, and `make crossings` fails there. At 0.40 V common mode, slow and cold, the 0.5 um input pair carries about 16 nA, so the latch does not start. In the circuit the line keeps running after the strobe, so a boundary tap's inputs part by a full swing within one stage delay, and a tap whose edge crosses at the strobe decides in 346 ps at slow and 0.80 V. The case stands in `signoff/pending` with its figures, and `doc/failures.rst` describes an assist pair that settles it at 23% more tap load.
+The receiver, the strobe tree and the line meet every target at every crossing. The smallest strobe-to-clear gap is 1.16 ns (ss transistors with bcs passives, 0.80 V) and the smallest restore margin 0.97 ns (slow, 0.80 V). The flip-flop's static boundary case does not decide within 3.0 ns at vmon 0.80 V on ss (either passives), sf at 27 C and -20 C and fs at -20 C, and `make crossings` fails there. At 0.40 V common mode, slow and cold, the 0.5 um input pair carries about 16 nA, so the latch does not start. In the circuit the line keeps running after the strobe, so a boundary tap's inputs part by a full swing within one stage delay, and a tap whose edge crosses at the strobe decides in 346 ps at slow and 0.80 V. The case stands in `signoff/pending` with its figures, and `doc/failures.rst` records three attempts at it: bleed devices that decided wrongly, an assist pair that settles it at 23% more tap load, and a PMOS-input sense amplifier that settles the low end but stalls at vmon 1.20 V over a 1.08 V core rail.
 
 Runs outside CI (2026-12-22, schematic with estimated wire loads):
 
