@@ -8,6 +8,7 @@ import numpy as np
 
 import spice
 from separation import cycle_code
+from transfer import rail_name
 from waves import WaveError, read_wrdata
 
 DUTIES = [0.45, 0.50, 0.55]
@@ -28,11 +29,6 @@ def sensitivity(duties, codes):
     return float(np.polyfit(duties * 100, codes, 1)[0])
 
 
-def rail_tag(rail):
-    """0.85 -> 0v85."""
-    return f"{rail:.2f}".replace(".", "v")
-
-
 def main():
     probes = ["strobe1"] + spice.names("q")
     try:
@@ -41,7 +37,7 @@ def main():
 
         def cycle(point):
             rail, duty = point
-            run = folder / f"{rail_tag(rail)}_duty{round(duty * 100)}"
+            run = folder / f"{rail_name(rail)}_duty{round(duty * 100)}"
             run.mkdir(exist_ok=True)
             text = spice.header(header_path, vmon=rail)
             spice.run(run, "cycle", spice.cycle_deck(text, netlist, root, probes, STOP, duty=duty))
@@ -56,9 +52,9 @@ def main():
         return 1
 
     for rail, duty in points:
-        print(f"code_{rail_tag(rail)}_duty{round(duty * 100)} = {codes[rail, duty]}")
+        print(f"code_{rail_name(rail)}_duty{round(duty * 100)} = {codes[rail, duty]}")
     for rail in RAILS:
-        print(f"sensitivity_{rail_tag(rail)}_lsb_per_pct = {slopes[rail]:.3f}")
+        print(f"sensitivity_{rail_name(rail)}_lsb_per_pct = {slopes[rail]:.3f}")
     return 0
 
 

@@ -25,18 +25,6 @@ TARGET = 60
 COLUMNS = ["clk_in", "vmon", "launch", "strobe1"] + [f"code{bit}" for bit in range(7)]
 
 
-def wrapped(words, width=100):
-    """Words joined into one SPICE line with continuation lines."""
-    lines, current = [], ""
-    for word in words:
-        if current and len(current) + len(word) + 1 > width:
-            lines.append(current)
-            current = "+"
-        current += (" " if current else "") + word
-    lines.append(current)
-    return "\n".join(lines)
-
-
 def segment_rails(segments=SEGMENTS):
     """Start and end of each segment's stretch of the ramp, and its number of cycles."""
     cycles = (HIGH - LOW) / RISE_PER_CYCLE / segments
@@ -96,9 +84,9 @@ def ramp_deck(header_text, netlist, root, start, end, cycles, output):
         ".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
         f'.model logic d_cosim simulation="ivlng" sim_args=["{cosim}"]',
         "* d_cosim takes each vector least significant bit first",
-        wrapped(["Ain", "["] + inputs + ["]", "["] + digital + ["]", "to_logic"]),
-        wrapped(["Alogic", "["] + digital + ["]", "["] + [f"{name}_d" for name in outputs] + ["]", "logic"]),
-        wrapped(["Aout", "["] + [f"{name}_d" for name in outputs] + ["]", "["] + outputs + ["]", "from_logic"]),
+        spice.wrapped(["Ain", "["] + inputs + ["]", "["] + digital + ["]", "to_logic"]),
+        spice.wrapped(["Alogic", "["] + digital + ["]", "["] + [f"{name}_d" for name in outputs] + ["]", "logic"]),
+        spice.wrapped(["Aout", "["] + [f"{name}_d" for name in outputs] + ["]", "["] + outputs + ["]", "from_logic"]),
         "",
         ".control",
         f"save {saved}",

@@ -67,16 +67,21 @@ def names(prefix, count=TAPS, first=1):
     return [f"{prefix}{index}" for index in range(first, first + count)]
 
 
-def instance(name, nodes, cell, width=100):
-    """An X line wrapped with continuation lines."""
-    lines, current = [], f"X{name}"
-    for node in list(nodes) + [cell]:
-        if len(current) + len(node) + 1 > width:
+def wrapped(words, width=100):
+    """Words joined into one SPICE line with continuation lines."""
+    lines, current = [], ""
+    for word in words:
+        if current and len(current) + len(word) + 1 > width:
             lines.append(current)
             current = "+"
-        current += " " + node
+        current += (" " if current else "") + word
     lines.append(current)
     return "\n".join(lines)
+
+
+def instance(name, nodes, cell, width=100):
+    """An X line wrapped with continuation lines."""
+    return wrapped([f"X{name}"] + list(nodes) + [cell], width)
 
 
 # simulations a command testbench runs side by side, one ngspice thread each

@@ -66,10 +66,30 @@ def leaf_crossings(waves, high):
     return launch, np.array(leaves)
 
 
-def window(waves, high):
-    """Launch at the line to the mean strobe leaf, and the leaf skew."""
+def leaf_offsets(waves, high):
+    """Each strobe leaf's rising crossing after the launch at the line."""
     launch, leaves = leaf_crossings(waves, high)
-    return float(leaves.mean() - launch), float(leaves.max() - leaves.min())
+    return leaves - launch
+
+
+def window(offsets):
+    """Launch to the mean strobe leaf, and the leaf skew, from each leaf's offset after the launch."""
+    return float(np.mean(offsets)), float(np.ptp(offsets))
+
+
+def core_cycle(folder, header_path, netlist, rail, high):
+    """One whole-core cycle at the rail: its code, each leaf's crossing after the launch, and the median leaf's edge."""
+    root = Path(__file__).resolve().parents[1]
+    probes = ["launch"] + spice.names("strobe", 128) + spice.names("q")
+    run = Path(folder) / f"core_{rail_name(rail)}"
+    run.mkdir(exist_ok=True)
+    spice.run(run, "cycle", spice.cycle_deck(spice.header(header_path, vmon=rail), netlist, root, probes, CYCLE_STOP))
+    waves = read_wrdata(run / "cycle.txt", probes)
+    return cycle_code(waves, high), leaf_offsets(waves, high), leaf_edge(waves, high)
+
+
+def one_of(rail, rails):
+    return bool(np.any(np.abs(np.asarray(rails, dtype=float) - rail) < 1e-9))
 
 
 def segment(time, traces, centre):
@@ -227,18 +247,12 @@ def measure(folder, header_path, netlist, high, rails=POINTS, core_rails=CORE_PO
     The aperture is bisected at the aperture rails and interpolated at the others. The leaf edge and the
     window that picks each point's boundary tap come from the first core rail."""
     folder = Path(folder)
-    root = Path(__file__).resolve().parents[1]
     base = spice.header(header_path)
-    core_probes = ["launch"] + spice.names("strobe", 128) + spice.names("q")
     launch_probes = ["launch"] + [name for k in range(1, spice.TAPS + 1) for name in (f"i{k}", f"n{k}")]
 
     def core(rail):
-        run = folder / f"core_{rail_name(rail)}"
-        run.mkdir(exist_ok=True)
-        text = spice.cycle_deck(spice.header(header_path, vmon=rail), netlist, root, core_probes, CYCLE_STOP)
-        spice.run(run, "cycle", text)
-        waves = read_wrdata(run / "cycle.txt", core_probes)
-        return cycle_code(waves, high), window(waves, high), leaf_edge(waves, high)
+        code, offsets, strobe = core_cycle(folder, header_path, netlist, rail, high)
+        return code, window(offsets), strobe
 
     def point(rail, reference):
         run = folder / f"point_{rail_name(rail)}"
@@ -247,7 +261,7 @@ def measure(folder, header_path, netlist, high, rails=POINTS, core_rails=CORE_PO
         spice.run(run, "launch", text)
         waves = read_wrdata(run / "launch.txt", launch_probes)
         delays = tap_delays(waves, high)
-        if not np.any(np.abs(np.asarray(aperture_rails) - rail) < 1e-9):
+        if not one_of(rail, aperture_rails):
             return delays, float("nan")
         _, (window_s, _), strobe = reference.result()
         tap = boundary_tap(delays, window_s)
@@ -310,7 +324,7 @@ def main():
     print(f"window_spread_ps = {np.ptp(measured.windows) * 1e12:.2f}")
     print(f"leaf_skew_ps = {np.max(measured.skews) * 1e12:.2f}")
     for rail, offset, limit in zip(POINTS, measured.apertures, effective):
-        bisected = "" if np.any(np.abs(np.asarray(APERTURE_POINTS) - rail) < 1e-9) else "interpolated_"
+        bisected = "" if one_of(rail, APERTURE_POINTS) else "interpolated_"
         print(f"{bisected}aperture_{rail_name(rail)}_ps = {offset * 1e12:.1f}")
         print(f"effective_window_{rail_name(rail)}_ns = {limit * 1e9:.4f}")
     for rail, code in zip(POINTS, found):

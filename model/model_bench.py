@@ -12,7 +12,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import spice  # noqa: E402
 import transfer  # noqa: E402
 from equations import Parameters, code_sigma, fit_stage_delay, line_fit, straight_line, worst_error  # noqa: E402
-from separation import cycle_code  # noqa: E402
 from waves import WaveError, crossings, first_after, read_wrdata  # noqa: E402
 
 FIT_RAILS = [0.80, 1.00, 1.20]
@@ -123,7 +122,6 @@ def main():
         folder, header_path, netlist, high = spice.settings()
         corner = spice.setting("CORNER")
         probes = launch_probes()
-        core_probes = ["launch"] + spice.names("strobe", 128) + spice.names("q")
 
         def launch(name, text, stop):
             run = folder / name
@@ -132,14 +130,7 @@ def main():
             return read_wrdata(run / "launch.txt", probes)
 
         def core(rail):
-            run = folder / f"core_{transfer.rail_name(rail)}"
-            run.mkdir(exist_ok=True)
-            text = spice.cycle_deck(spice.header(header_path, vmon=rail), netlist, ROOT, core_probes,
-                                    transfer.CYCLE_STOP)
-            spice.run(run, "cycle", text)
-            waves = read_wrdata(run / "cycle.txt", core_probes)
-            launch_at, leaves = transfer.leaf_crossings(waves, high)
-            return cycle_code(waves, high), leaves - launch_at, transfer.leaf_edge(waves, high)
+            return transfer.core_cycle(folder, header_path, netlist, rail, high)
 
         def fit_point(rail, reference):
             waves = launch(f"fit_{transfer.rail_name(rail)}", spice.header(header_path, vmon=rail),

@@ -83,7 +83,7 @@ def test_window_needs_a_launch():
     waves = {"time": time, "launch": np.zeros_like(time)}
     waves.update({f"strobe{k}": np.where(time > 4e-9, 1.2, 0.0) for k in range(1, 129)})
     with pytest.raises(WaveError):
-        transfer.window(waves, 1.2)
+        transfer.window(transfer.leaf_offsets(waves, 1.2))
 
 
 def test_window_of_a_strobe_ahead_of_the_launch_is_negative():
@@ -91,7 +91,7 @@ def test_window_of_a_strobe_ahead_of_the_launch_is_negative():
     edge = spice.FIRST_EDGE
     waves = {"time": time, "launch": np.where(time > edge + 0.35e-9, 1.2, 0.0)}
     waves.update({f"strobe{k}": np.where(time > edge + 0.25e-9, 1.2, 0.0) for k in range(1, 129)})
-    window, _ = transfer.window(waves, 1.2)
+    window, _ = transfer.window(transfer.leaf_offsets(waves, 1.2))
     assert window == pytest.approx(-0.1e-9, abs=2e-12)
 
 
@@ -104,7 +104,7 @@ def test_window_and_skew(order):
     offsets = np.linspace(0, 8e-12, 128)[::order]
     for k in range(1, 129):
         waves[f"strobe{k}"] = np.where((time > edge + 4.35e-9 + offsets[k - 1]) | glitch, 1.2, 0.0)
-    window, skew = transfer.window(waves, 1.2)
+    window, skew = transfer.window(transfer.leaf_offsets(waves, 1.2))
     assert window == pytest.approx(4.004e-9, abs=2e-12)
     assert skew == pytest.approx(8e-12, abs=2e-12)
 
