@@ -1,15 +1,19 @@
 * staircase of the monitored rail through the whole circuit, with the logic in d_cosim
 
-.option klu method=gear reltol=1e-3
+* With an XSPICE device in the deck ngspice drops trtol from 7 to 1, which took half again as many
+* time points and most of the run's time. xtrtol keeps the setting of the other whole-circuit decks.
+.option klu method=gear reltol=1e-3 xtrtol=7
 .include $ROOT/ip/jamb_tap_core.spice
 
 * the droop starts droop_at after the seventh cycle's rising edge, 0.2 ns after its launch unless
 * a run sets another phase (make droop-phases)
 .param droop_at=0.55e-9
 
-* rails ramp up from zero in 0.2 ns, so the run starts from power-up and needs no operating point
+* The core rail ramps up from zero in 0.2 ns, so the run starts from power-up and needs no operating
+* point. The monitored rail stays dead for the two cycles after reset, which must read 0, and then
+* comes up for the warm-up cycle.
 Vdd vdd_core 0 pwl(0 0 0.2n {vdd})
-Vmon_source vmon_source 0 pwl(0n 0 0.2n 1.00 7.5n 1.00 7.7n 0.80 15.5n 0.80 15.7n 0.85 23.5n 0.85 23.7n 0.95 31.5n 0.95 31.7n 1.05 39.5n 1.05 39.7n 1.20 47.5n 1.20 47.7n 1.05 55.5n 1.05 55.7n 1.05 {57e-9 + droop_at} 1.05 {57.1e-9 + droop_at} 1.00 71.5n 1.00 71.7n 1.00)
+Vmon_source vmon_source 0 pwl(0n 0 15.5n 0 15.7n 1.00 23.5n 1.00 23.7n 0.80 31.5n 0.80 31.7n 0.85 39.5n 0.85 39.7n 0.95 47.5n 0.95 47.7n 1.05 55.5n 1.05 55.7n 1.20 63.5n 1.20 63.7n 1.05 71.5n 1.05 71.7n 1.05 {73e-9 + droop_at} 1.05 {73.1e-9 + droop_at} 1.00 87.5n 1.00 87.7n 1.00)
 * the monitored rail's source impedance
 Rmon vmon_source vmon_rail 1
 
@@ -203,7 +207,7 @@ Aout [ code0_d code1_d code2_d code3_d code4_d code5_d code6_d up_d down_d ]
 .control
 save v(clk_in) v(vmon_rail) v(vdd_core) v(xcore.clear) v(xcore.strobe1) v(xcore.strobe128) v(code6)
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(up) v(down)
-tran 20p 84n uic
+tran 20p 98.6n uic
 wrdata staircase.txt v(clk_in) v(vmon_rail) v(vdd_core) v(xcore.clear) v(xcore.strobe1)
 + v(xcore.strobe128) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(up) v(down)
 .endc

@@ -1,4 +1,4 @@
-"""Figures of the staircase run: code of every cycle, reversals, droop latency, flags and the strobe-to-clear gap."""
+"""Figures of the staircase run: code of every cycle, the dead-rail cycles, reversals, droop latency, flags and the strobe-to-clear gap."""
 
 import os
 import sys
@@ -11,8 +11,11 @@ from waves import WaveError, crossings, read_wrdata, sample
 COLUMNS = ["clk_in", "vmon", "vdd", "clear", "strobe_first", "strobe_last",
            "code6", "code5", "code4", "code3", "code2", "code1", "code0", "up", "down"]
 TARGET = 60
+# vmon is held at 0 for the first cycles after reset, then one warm-up cycle precedes the staircase
+DEAD_CYCLES = 2
 WARM_UP_CYCLES = 1
-DROOP_CYCLE = 7
+LEADING_CYCLES = DEAD_CYCLES + WARM_UP_CYCLES
+DROOP_CYCLE = LEADING_CYCLES + 6
 DROOP_AT = float(os.environ.get("SIGNOFF_DROOP_AT", "0.55e-9"))
 REGISTER_SETTLE = 1.5e-9
 HIGH_PHASE = 4.0e-9
@@ -85,16 +88,24 @@ def strobe_clear_gaps(waves, high, first_edge):
     return np.array(gaps)
 
 
+def dead_rail_errors(codes, up):
+    """Dead-rail cycles that did not register code 0 with up asserted."""
+    return int(np.sum((np.asarray(codes) != 0) | ~np.asarray(up, dtype=bool)))
+
+
 def figures(waves):
     high = float(np.median(waves["vdd"]))
     edges = crossings(waves["time"], waves["clk_in"], high / 2)
-    if edges.size < WARM_UP_CYCLES + 10:
-        raise WaveError(f"found {edges.size} rising clock edges, expected {WARM_UP_CYCLES + 10}")
+    if edges.size < LEADING_CYCLES + 10:
+        raise WaveError(f"found {edges.size} rising clock edges, expected {LEADING_CYCLES + 10}")
     code, up, down = registered_codes(waves, edges, high)
     rails, steady = rail_in_high_phase(waves, edges)
 
     # the sample of cycle n is registered at rising edge n + 1
-    sampled = slice(WARM_UP_CYCLES, len(edges) - 1)
+    dead = slice(1, DEAD_CYCLES + 1)
+    if np.any(rails[:DEAD_CYCLES] > STEADY_RAIL):
+        raise WaveError("the monitored rail is not dead in the cycles after reset")
+    sampled = slice(LEADING_CYCLES, len(edges) - 1)
     cycle_codes = code[1:][sampled]
     cycle_rails = rails[sampled]
     cycle_steady = steady[sampled]
@@ -102,10 +113,13 @@ def figures(waves):
     droop_start = edges[DROOP_CYCLE] + DROOP_AT
     expected_up = code < TARGET
     expected_down = code > TARGET
-    checked = slice(WARM_UP_CYCLES + 1, len(edges))
+    checked = slice(1, len(edges))
     flag_errors = int(np.sum((up[checked] != expected_up[checked]) | (down[checked] != expected_down[checked])))
 
     result = {}
+    for number, value in enumerate(code[dead], 1):
+        result[f"code_dead{number}"] = int(value)
+    result["dead_rail_errors"] = dead_rail_errors(code[dead], up[dead])
     for number, (rail, value) in enumerate(zip(cycle_rails, cycle_codes), 1):
         result[f"rail_cycle{number}"] = round(float(rail), 4)
         result[f"code_cycle{number}"] = int(value)

@@ -68,8 +68,7 @@ Xbank vdd_bank vdd_bank vdd_bank vdd_bank vdd_bank vdd_bank vdd_bank vdd_bank vd
 + q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63 q64 q65 q66 q67 q68 q69 q70
 + q71 q72 q73 q74 q75 q76 q77 q78 q79 q80 q81 q82 q83 q84 q85 q86 q87 q88 q89 q90 q91 q92 q93 q94
 + q95 q96 q97 q98 q99 q100 q101 q102 q103 q104 q105 q106 q107 q108 q109 q110 q111 q112 q113 q114
-+ q115 q116 q117 q118 q119 q120 q121 q122 q123 q124 q125 q126 q127 vdd_bank 0 saff_bank
-Xdummy 0 vdd_bank strobe128 q128 vdd_bank 0 saff
++ q115 q116 q117 q118 q119 q120 q121 q122 q123 q124 q125 q126 q127 strobe128 vdd_bank 0 saff_bank
 
 .control
 save v(vdd_tree) v(strobe_root) i(Vtree) i(Vsense)

@@ -4,6 +4,9 @@ Xinput_p inner_set inp tail vss sg13_lv_nmos w=0.5u l=0.13u
 Xinput_n inner_reset inn tail vss sg13_lv_nmos w=0.5u l=0.13u
 * tail, wide so that it drops only a few millivolts under the pair
 Xtail tail strobe vss vss sg13_lv_nmos w=2.0u l=0.13u
+* Bleeds the reset side while strobe is high, so that inputs with no difference, as on a dead rail,
+* read not passed. At 4u long it moves the sampling instant of a swinging tap by under 20 ps.
+Xbleed inner_reset vdd tail vss sg13_lv_nmos w=0.15u l=4.0u
 
 * cross-coupled pair at minimum width, because its own drains and gates load the outputs
 Xlatch_sn set_b reset_b inner_set vss sg13_lv_nmos w=0.15u l=0.13u
@@ -66,7 +69,7 @@ Xkeep_n q q_b vss vss sg13_lv_nmos w=0.15u l=0.5u
 + q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63 q64 q65 q66 q67 q68 q69 q70 q71 q72
 + q73 q74 q75 q76 q77 q78 q79 q80 q81 q82 q83 q84 q85 q86 q87 q88 q89 q90 q91 q92 q93 q94 q95 q96
 + q97 q98 q99 q100 q101 q102 q103 q104 q105 q106 q107 q108 q109 q110 q111 q112 q113 q114 q115 q116
-+ q117 q118 q119 q120 q121 q122 q123 q124 q125 q126 q127 vdd vss
++ q117 q118 q119 q120 q121 q122 q123 q124 q125 q126 q127 strobe128 vdd vss
 Xff1 n1 i1 strobe1 q1 vdd vss saff
 Xff2 n2 i2 strobe2 q2 vdd vss saff
 Xff3 n3 i3 strobe3 q3 vdd vss saff
@@ -194,4 +197,6 @@ Xff124 n124 i124 strobe124 q124 vdd vss saff
 Xff125 n125 i125 strobe125 q125 vdd vss saff
 Xff126 n126 i126 strobe126 q126 vdd vss saff
 Xff127 n127 i127 strobe127 q127 vdd vss saff
+* leaf 128's load, held to a fixed decision
+Xff128 vss vdd strobe128 q_dummy vdd vss saff
 .ends saff_bank
