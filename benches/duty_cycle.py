@@ -14,7 +14,7 @@ from waves import WaveError, read_wrdata
 DUTIES = [0.45, 0.50, 0.55]
 RAILS = [0.85, 1.00, 1.20]
 # the strobe of a 55% cycle rises near 6.6 ns, and its decisions are read 1 ns later
-STOP = 8.5e-9
+STOP = spice.FIRST_EDGE + 6.5e-9
 JOBS = 3
 
 

@@ -1,4 +1,4 @@
-"""Delay of every stage along the line, from one long launch of rx and line with the flip-flop bank as tap loads."""
+"""Delay of every stage along the line, from one long launch of rx and line with the flip-flops' tap loads."""
 
 import sys
 from pathlib import Path
@@ -53,9 +53,9 @@ def main():
         header_path = spice.setting("HEADER")
         netlist = spice.setting("NETLIST")
         high = float(spice.setting("VDD"))
-        # rx and the flip-flop bank drive and load the line here, so their schematics come from the project
-        drivers = "".join(f".include {ROOT}/ip/{block}.spice\n" for block in ("rx", "saff_bank"))
-        deck = spice.launch_deck(spice.header(header_path) + drivers, netlist, probes, HIGH_PHASE, HIGH_PHASE + 1.5e-9)
+        # rx drives the line here, so its schematic comes from the project
+        drivers = f".include {ROOT}/ip/rx.spice\n"
+        deck = spice.launch_deck(spice.header(header_path) + drivers, netlist, probes, HIGH_PHASE, spice.FIRST_EDGE + HIGH_PHASE - 0.5e-9)
         spice.run(folder, "launch", deck)
         stages = stage_delays(tap_delays(read_wrdata(folder / "launch.txt", probes), high))
     except (spice.SpiceError, WaveError) as error:

@@ -47,7 +47,7 @@ def main():
             run = folder / f"seed{seed}"
             run.mkdir(exist_ok=True)
             text = spice.header(header_path, mismatch=True, seed=seed)
-            spice.run(run, "launch", spice.launch_deck(text, netlist, probes, 4e-9, 6.6e-9))
+            spice.run(run, "launch", spice.launch_deck(text, netlist, probes, 4e-9, spice.FIRST_EDGE + 4.6e-9))
             return launch_count(read_wrdata(run / "launch.txt", probes), high, rail)
 
         results = spice.each(launch, SEEDS)

@@ -1,4 +1,4 @@
-* power of both rails over two cycles, with the logic as the routed netlist of kit cells
+* power of both rails over one cycle, with the logic as the routed netlist of kit cells
 
 .option klu method=gear reltol=1e-3
 .include $ROOT/ip/jamb_tap_core.spice
@@ -51,11 +51,12 @@ Xout_down down_b down vdd_core 0 sg13g2_inv_1
 
 .control
 save i(Vdd) i(Vmon) v(vmon_rail) v(vdd_core)
-tran 20p 25n uic
-meas tran core_current avg i(Vdd) from=9n to=25n
-meas tran rail_current avg i(Vmon) from=9n to=25n
-* peak and charge of one cycle on vmon, for sizing the drawn line's rails
-meas tran rail_peak_current min i(Vmon) from=9n to=25n
+* one whole cycle after reset, which includes the first registered code's switching of the logic
+tran 20p 17.2n uic
+meas tran core_current avg i(Vdd) from=9n to=17n
+meas tran rail_current avg i(Vmon) from=9n to=17n
+* peak and charge of the cycle on vmon, for sizing the drawn line's rails
+meas tran rail_peak_current min i(Vmon) from=9n to=17n
 meas tran rail_charge integ i(Vmon) from=9n to=17n
 let core_mw = -core_current * v(vdd_core)[length(v(vdd_core)) - 1] * 1e3
 let rail_mw = -rail_current * v(vmon_rail)[length(v(vmon_rail)) - 1] * 1e3

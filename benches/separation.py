@@ -36,7 +36,7 @@ def main():
             run = folder / process
             run.mkdir(exist_ok=True)
             text = spice.header(header_path, vmon=1.0, vdd=high, temp=27, process=process)
-            spice.run(run, "cycle", spice.cycle_deck(text, netlist, root, probes, 7.5e-9))
+            spice.run(run, "cycle", spice.cycle_deck(text, netlist, root, probes, spice.FIRST_EDGE + 5.5e-9))
             return cycle_code(read_wrdata(run / "cycle.txt", probes), high)
 
         codes = dict(zip(PROCESSES, spice.each(cycle, PROCESSES)))

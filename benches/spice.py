@@ -13,6 +13,8 @@ from waves import WaveError, crossings, first_after
 TAPS = 127
 # the launching clock edge of the command testbenches, after the rails have come up
 FIRST_EDGE = 2.0e-9
+# 50% to 50% of clk_in's 100 ps edges
+CLOCK_EDGE = 0.1e-9
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
@@ -53,6 +55,12 @@ def header(path, vmon=None, vdd=None, temp=None, process=None, mismatch=False, s
     if not any(line.split()[:1] == [".lib"] and "cornerMOSlv.lib" in line for line in lines):
         raise SpiceError(f"{path}: no MOS corner section in the header")
     return "\n".join(lines) + "\n"
+
+
+def clock_times(high_phase):
+    """Corners of one clock pulse whose 50% crossings are FIRST_EDGE and high_phase after it."""
+    start = FIRST_EDGE - CLOCK_EDGE / 2
+    return [start, start + CLOCK_EDGE, start + high_phase, start + high_phase + CLOCK_EDGE]
 
 
 def launch_time(waves, high):
@@ -187,15 +195,31 @@ def probe(name, top=""):
 # 1 ps, so codes near the top read 1 to 2 LSB low. Trapezoidal steps of 5 ps leave 9 ps but cost three
 # times the CPU time, which the staircase can't afford, so every whole-circuit deck keeps the same
 # coarse setting and the testbenches compare codes on equal numerics.
-SOLVER = ".option klu method=gear reltol=1e-3"
+# xtrtol keeps trtol at 7 in the decks with d_cosim, where ngspice would drop it to 1
+SOLVER = ".option klu method=gear reltol=1e-3 xtrtol=7"
 STEP = "20p"
 
 
-def launch_deck(header_text, netlist, probes, high_phase, stop):
-    """rx and line with the idle flip-flop bank as tap loads, clocked once; probes are saved to launch.txt."""
+TAP_LOAD = Path(__file__).resolve().parent / "tap_load.spice"
+
+
+def tap_loads(kind):
+    """Deck lines that load every tap: the idle flip-flop bank, or only the devices of each flip-flop that touch its taps."""
+    if kind == "bank":
+        return [instance("bank", names("i") + names("n") + ["strobe_idle"] * (TAPS + 1) + names("q") + ["vdd_core", "0"],
+                         "saff_bank")]
+    if kind == "taps":
+        return [f".include {TAP_LOAD}"] + [f"Xtap{k} n{k} i{k} vdd_core 0 saff_tap_load" for k in range(1, TAPS + 1)]
+    raise SpiceError(f"unknown tap load {kind!r}")
+
+
+def launch_deck(header_text, netlist, probes, high_phase, stop, loads="taps"):
+    """rx and line with tap loads, clocked once; probes are saved to launch.txt.
+
+    loads is "taps", the devices of each idle flip-flop that touch its taps, or "bank", the whole idle bank."""
     saved = " ".join(probe(name) for name in probes)
     return "\n".join([
-        "* one launch of rx and line with the idle flip-flop bank as tap loads",
+        f"* one launch of rx and line with {'the idle flip-flop bank' if loads == 'bank' else 'tap loads'}",
         header_text,
         f".include {netlist}",
         f".include {STDCELLS}",
@@ -204,14 +228,14 @@ def launch_deck(header_text, netlist, probes, high_phase, stop):
         "Vdd vdd_core 0 pwl(0 0 0.2n {vdd})",
         "Vmon vmon_rail 0 pwl(0 0 0.2n {vmon})",
         "Vstrobe strobe_idle 0 0",
-        f"Vclk clk_source 0 pwl(0 0 1.95n 0 2.05n {{vdd}} {1.95e-9 + high_phase:.4g} {{vdd}} {2.05e-9 + high_phase:.4g} 0)",
+        "Vclk clk_source 0 pwl(0 0 {:.4g} 0 {:.4g} {{vdd}} {:.4g} {{vdd}} {:.4g} 0)".format(*clock_times(high_phase)),
         "Rclk clk_source clk_in 50",
         "* strobe_root and clk_logic carry an estimated load of two inverter inputs",
         "Xrx clk_in launch clear strobe_root clk_logic vdd_core 0 rx",
         "Xroot_load root_b strobe_root vdd_core 0 sg13g2_inv_4",
         "Xlogic_load logic_b clk_logic vdd_core 0 sg13g2_inv_4",
         instance("line", ["launch", "clear"] + names("i") + names("n") + ["vmon_rail", "0"], "line"),
-        instance("bank", names("i") + names("n") + ["strobe_idle"] * TAPS + names("q") + ["vdd_core", "0"], "saff_bank"),
+        *tap_loads(loads),
         ".control",
         f"save {saved}",
         f"tran {STEP} {stop:.4g} uic",
@@ -240,7 +264,7 @@ def cycle_deck(header_text, netlist, root, probes, stop, duty=0.5):
         "* rails ramp up from zero, so the run starts from power-up and needs no operating point",
         "Vdd vdd_core 0 pwl(0 0 0.2n {vdd})",
         "Vmon vmon_rail 0 pwl(0 0 0.2n {vmon})",
-        f"Vclk clk_source 0 pulse(0 {{vdd}} 1.95n 0.1n 0.1n {width * 1e9:.4g}n 8n)",
+        f"Vclk clk_source 0 pulse(0 {{vdd}} {(FIRST_EDGE - CLOCK_EDGE / 2) * 1e9:.4g}n 0.1n 0.1n {width * 1e9:.4g}n 8n)",
         "Rclk clk_source clk_in 50",
         instance("core", ["clk_in"] + names("q") + ["clk_logic", "vmon_rail", "vdd_core", "0"], "jamb_tap_core"),
         "* each q carries about five x1 inputs of the synthesised logic, taken as one inv_4",

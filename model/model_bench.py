@@ -20,7 +20,7 @@ TABLE_RAILS = [0.80] + list(transfer.POINTS)
 FINE_STEP_RANGE = (0.80, 1.00)
 
 # a short launch shows enough taps for a stage delay, not the turn
-SHORT_STOP = 4.0e-9
+SHORT_STOP = spice.FIRST_EDGE + 2.0e-9
 TEMPERATURES = [-20, 105]
 MISMATCH_SEEDS = range(1, 5)
 MISMATCH_RAIL = 1.00

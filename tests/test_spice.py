@@ -108,4 +108,4 @@ def test_aperture_deck_refuses_a_tap_edge_over_the_first_strobe():
 def test_launch_and_cycle_decks_share_one_solver():
     for deck in (spice.launch_deck("* header\n", "cells.spice", ["launch"], 4e-9, 6.6e-9),
                  spice.cycle_deck("* header\n", "cells.spice", "/root", ["launch"], 7.5e-9)):
-        assert ".option klu method=gear reltol=1e-3" in deck and "tran 20p " in deck
+        assert ".option klu method=gear reltol=1e-3 xtrtol=7" in deck and "tran 20p " in deck
