@@ -63,14 +63,22 @@ build/flow/jamb_tap_logic_cells.spice: build/flow/jamb_tap_logic.json syn/to_spi
 
 # the line's layout, drawn by script
 .PHONY: layout layout-plot
-layout: build/layout/line.gds
+layout: build/layout/line.gds build/layout/strobe.gds
 
 build/layout/line.gds: layout/line.py build/.deps
 	$(PYTHON) layout/line.py $@
 
-# pictures of the drawn line for the README, outside CI
+build/layout/strobe.gds: layout/strobe.py build/.deps
+	$(PYTHON) layout/strobe.py $@
+
+# pictures of the drawn line and of the drawn core for the README, outside CI
 layout-plot: build/layout/line.gds layout/plot.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py -rd gds=$< -rd out=doc/line_layout.png
+
+.PHONY: core-plot
+CORE_GDS := build/layout/line.gds build/layout/strobe.gds $(wildcard build/layout/saff_bank.gds)
+core-plot: layout layout/core_plot.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core_plot.py -rd gds="$(CORE_GDS)" -rd out=doc/core_layout.png
 
 # main job: the staircase at typical, printing the code of every cycle
 staircase: deps rtl
@@ -143,6 +151,16 @@ ramp: deps rtl layout
 
 duty-cycle: deps layout
 	signoff sim signoff/extra/whole_core.toml duty_cycle --corner typical
+
+# runs outside CI: the stage delay under the whole idle bank against the tap loads of the launch
+# testbenches, and the boundary tap's launch swept across its crossing at the slow corner
+.PHONY: tap-load-check boundary-sweep
+
+tap-load-check: deps layout
+	signoff sim signoff/extra/whole_core.toml tap_load_check --corner typical
+
+boundary-sweep: deps layout
+	signoff sim signoff/extra/boundary.toml boundary_sweep --corner slow
 
 # the logic's self-checking testbench and reset test in Icarus; each fails unless its count is zero
 .PHONY: logic-bench logic-reset

@@ -1,33 +1,31 @@
 .subckt strobe_trunk_driver in out vdd vss
-* nmos times the rise, pmos at half the balanced width to keep the load on rx small
-Xn out in vss vss sg13_lv_nmos w=6.0u l=0.13u
-Xp out in vdd vdd sg13_lv_pmos w=6.0u l=0.13u
-* rx to the bank centre and a drop to each row centre, 250 um at 0.2 ff/um, estimated
-Cwire out vss 50f
+* drawn as two halves of six fingers, one beside each row driver, joined by the trunk straps
+* nmos times the rise into both row driver inputs and the straps, 12 fingers of 0.66u
+Xn out in vss vss sg13_lv_nmos w=7.92u l=0.13u
+* narrowest contacted fingers, because only the fall that starts precharge uses it and every
+* micron of gate here is load on rx
+Xp out in vdd vdd sg13_lv_pmos w=3.6u l=0.13u
 .ends strobe_trunk_driver
 
 .subckt strobe_row_driver in out vdd vss
-* pmos times the rise into about 150 ff of wire and group inputs
+* pmos times the rise into the row tree and eight group inputs, 16 fingers of 1.25u
 Xp out in vdd vdd sg13_lv_pmos w=20u l=0.13u
-Xn out in vss vss sg13_lv_nmos w=5.0u l=0.13u
-* binary tree along a 200 um row to eight group centres, 300 um at 0.2 ff/um, estimated
-Cwire out vss 60f
+* 16 fingers of 0.32u, the narrowest finger that holds a contact, on the pmos gate lines
+Xn out in vss vss sg13_lv_nmos w=5.12u l=0.13u
 .ends strobe_row_driver
 
 .subckt strobe_group_driver in out vdd vss
-* nmos times the rise into about 40 ff, pmos at half the balanced width
-Xn out in vss vss sg13_lv_nmos w=2.8u l=0.13u
-Xp out in vdd vdd sg13_lv_pmos w=2.8u l=0.13u
-* binary tree to eight leaf drivers, 37 um at 0.2 ff/um, estimated
-Cwire out vss 7.5f
+* nmos times the rise into the group tree and eight leaf inputs, six fingers of 0.7u
+Xn out in vss vss sg13_lv_nmos w=4.2u l=0.13u
+* on the same gate lines, a third of the balanced width
+Xp out in vdd vdd sg13_lv_pmos w=2.82u l=0.13u
 .ends strobe_group_driver
 
 .subckt strobe_leaf_driver in out vdd vss
-* pmos keeps the rise into one flip-flop under 60 ps 10-90 at typical
+* pmos keeps the rise into one flip-flop under 60 ps 10-90 at typical, two fingers of 0.75u
 Xp out in vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+* the fall only starts precharge
 Xn out in vss vss sg13_lv_nmos w=0.4u l=0.13u
-* stub into the flip-flop, 5 um at 0.2 ff/um, estimated
-Cwire out vss 1f
 .ends strobe_leaf_driver
 
 .subckt strobe strobe_root strobe1 strobe2 strobe3 strobe4 strobe5 strobe6 strobe7 strobe8 strobe9
