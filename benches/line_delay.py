@@ -74,6 +74,7 @@ def main():
     print(f"turn_stage_ps = {stages[TURN_STAGE - 2] * 1e12:.3f}")
     print(f"widest_over_mean_pct = {figures['widest_pct']:.3f}")
     print(f"narrowest_below_mean_pct = {figures['narrowest_pct']:.3f}")
+    print(f"ngspice_cpu_min = {spice.children_cpu_minutes():.2f}")
     return 0
 
 

@@ -63,6 +63,7 @@ def main():
     print(f"span_lsb = {span}")
     print(f"count_sigma_lsb = {count_sigma:.3f}")
     print(f"tap{TIMED_TAP}_time_sigma_ps = {time_sigma * 1e12:.3f}")
+    print(f"ngspice_cpu_min = {spice.children_cpu_minutes():.2f}")
     return 0
 
 

@@ -48,6 +48,7 @@ def main():
         print(f"code_{process} = {codes[process]}")
     print(f"slow_below_typical_lsb = {codes['tt'] - codes['ss']}")
     print(f"fast_above_typical_lsb = {codes['ff'] - codes['tt']}")
+    print(f"ngspice_cpu_min = {spice.children_cpu_minutes():.2f}")
     return 0
 
 

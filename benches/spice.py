@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -69,6 +70,12 @@ def launch_time(waves, high):
     if launch is None:
         raise WaveError("launch never rose after the clock edge")
     return launch
+
+
+def children_cpu_minutes():
+    """User and system time of the testbench's finished simulations, in minutes."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def names(prefix, count=TAPS, first=1):

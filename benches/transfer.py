@@ -337,6 +337,7 @@ def main():
     print(f"min_step_mv = {widths.min() * 1e3:.3f}")
     print(f"widest_stage_ps = {stages.max() * 1e12:.2f}")
     print(f"narrowest_stage_ps = {stages.min() * 1e12:.2f}")
+    print(f"ngspice_cpu_min = {spice.children_cpu_minutes():.2f}")
     return 1 if missing else 0
 
 

@@ -248,6 +248,7 @@ def main():
     print(f"rx_jitter_estimate_fs = {rx_jitter * 1e15:.2f}")
     code = model.code(MISMATCH_RAIL)
     print(f"code_jitter_estimate_1v00_lsb = {code_sigma(code, stage_jitter, tau, np.sqrt(2) * rx_jitter):.4f}")
+    print(f"ngspice_cpu_min = {spice.children_cpu_minutes():.2f}")
     return 0
 
 

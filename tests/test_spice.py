@@ -109,3 +109,13 @@ def test_launch_and_cycle_decks_share_one_solver():
     for deck in (spice.launch_deck("* header\n", "cells.spice", ["launch"], 4e-9, 6.6e-9),
                  spice.cycle_deck("* header\n", "cells.spice", "/root", ["launch"], 7.5e-9)):
         assert ".option klu method=gear reltol=1e-3 xtrtol=7" in deck and "tran 20p " in deck
+
+
+def test_children_cpu_counts_a_finished_simulation_only():
+    import subprocess
+    import sys
+
+    before = spice.children_cpu_minutes()
+    subprocess.run([sys.executable, "-c", "sum(range(3 * 10**7))"], check=True)
+    spent = spice.children_cpu_minutes() - before
+    assert 0.1 / 60 < spent < 30 / 60
