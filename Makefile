@@ -71,6 +71,10 @@ build/layout/line.gds: layout/line.py build/.deps
 build/layout/strobe.gds: layout/strobe.py build/.deps
 	$(PYTHON) layout/strobe.py $@
 
+# the bank's drawing is not complete, so it is built only on demand (signoff/extra/saff_bank.toml)
+build/layout/saff_bank.gds: layout/saff_bank.py build/.deps
+	$(PYTHON) layout/saff_bank.py $@
+
 # pictures of the drawn line and of the drawn core for the README, outside CI
 layout-plot: build/layout/line.gds layout/plot.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py -rd gds=$< -rd out=doc/line_layout.png

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and again after the first cut changed the strobe tree, the flip-flop latch and the clear delay. Each finding below names its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The first ten come from the review of the plan, 11 to 18 from the review of the changed plan, and 19 to 21 from the review of the first whole circuit, read as netlists and as waveforms of a clean-clone CI run.
+The plan was reviewed before design work by reviewers who had no part in it, and again after the first cut changed the strobe tree, the flip-flop latch and the clear delay. Each finding below names its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The first ten come from the review of the plan, 11 to 18 from the review of the changed plan, 19 to 21 from the review of the first whole circuit, read as netlists and as waveforms of a clean-clone CI run, and 22 to 25 from the review of the drawn line and of the plan for the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -139,6 +139,30 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - minor
      - none in the circuit, because the window is the high phase by design
      - ``make duty-cycle``: whole-core cycles at 45, 50 and 55% at typical give 0.70, 1.10 and 1.80 LSB per percent at 0.85, 1.00 and 1.20 V; the model prints the sensitivity at every rail point and corner, and the datasheet gives both
+   * - 22
+     - A dead monitored rail reads full scale
+     - vmon held at 0 V while vdd is up, after reset: the registered code read 127 and then 0, because both inputs of every flip-flop sat at 0 V and each latch kept its power-up state; a regulator starting its rail from zero is told to go down
+     - serious
+     - a 0.15/4.0 um NMOS from the reset-side inner node to the tail, gated by the core rail, so a flip-flop with no input difference reads not passed while the strobe holds the tail on; it moves a swinging tap's sampling instant by under 20 ps
+     - the staircase starts with two cycles at vmon 0 V after reset and prints ``dead_rail_errors`` (cycles not reading 0 with up asserted), the project's own row ``dead_rail`` at every corner
+   * - 23
+     - The flip-flop's static boundary case is not the case the circuit meets
+     - the static case (inputs 10 mV apart about vmon/2, held) does not decide in 3 ns at 0.80 V slow and cold, while in the circuit the boundary tap's inputs part within one stage delay; only one launch phase had been measured (346 ps)
+     - minor as found; the sweep shows a timing fault
+     - the static case stays listed; ``benches/boundary_sweep.py`` sweeps clk_in's falling edge in 1 ps steps across tap 19's crossing at the slow corner and 0.80 V, in rx, the extracted line, the strobe tree and that tap's flip-flop, and prints the longest decision and the margin from q settled to the next register edge
+     - ``make boundary-sweep`` (outside CI, about 35 CPU-minutes with the 5 ps steps the case needs): the margin is under the 3.3 ns that the logic's timing assumes, so the row ``boundary_register_margin`` stands in ``signoff/pending``
+   * - 24
+     - CI does not fit a 2-core machine
+     - 190 to 240 CPU-minutes a run; pinned to 2 cores a clean-clone run took 99.5 minutes against CI's 120-minute limit
+     - serious
+     - ngspice lowered trtol to 1 in every deck with d_cosim, which cost the staircase half its time; ``xtrtol=7`` keeps the other decks' setting. Launches load each tap with only the flip-flop devices that touch it (``benches/tap_load.spice``), within 0.03% of the whole bank's stage delay at typical; the power deck measures one whole cycle; the logic_flow testbench reads the build's flow run instead of routing the logic a second time
+     - ``.ci/run`` prints its CPU time beside its wall time; ``make tap-load-check`` compares the two tap loads
+   * - 25
+     - A leaf driver drawn in the flip-flop cell fails both LVS runs
+     - with the driver inside the flip-flop cell the bank's extraction has 256 devices more than its schematic and the tree's has no strobe[k] nets
+     - serious for sign-off
+     - the leaf drivers are drawn in the strobe tree's own GDS, in a band beyond each flip-flop's far edge, and reach each flip-flop's strobe pad on Metal3; each GDS matches its own schematic
+     - LVS of ``signoff/strobe.toml`` (match); the bank's own LVS in ``signoff/saff_bank.toml`` once it is drawn
 
 Budget after the first cut
 --------------------------

@@ -106,3 +106,18 @@ Transfer launch cut too short
 -----------------------------
 
 The transfer testbench's long launch was cut from 8.5 to 7.5 ns to save CPU time. At the slow corner one tap below saturation then had no crossing at the lower of its two bracketing rail points, and the testbench failed on ``missing_brackets``. The launch is back at 8.5 ns, which costs about 8 s of CPU time a launch. The time was found instead by bisecting the aperture at 0.85, 1.00 and 1.20 V only and interpolating it in stage delay at the six other points.
+
+Dead monitored rail read full scale
+-----------------------------------
+
+With vmon held at 0 V while the core rail was up, the registered code read 127 and then 0. Both inputs of every flip-flop sat at 0 V, the input pair carried no current, the inner nodes stayed precharged and the SR latch kept whatever q it had from power-up. A regulator starting its rail from zero would have been told to go down. Each flip-flop now has a 0.15/4.0 um NMOS from its reset-side inner node to the tail, gated by the core rail, so it conducts only while the strobe holds the tail on. With no input difference the reset side then wins within 0.8 ns at typical and q reads not passed. A 2 um long device also worked but moved the sampling instant of a swinging tap by 160 ps at 0.80 V on the slow corner. At 4 um the shift is 18 ps there and under 15 ps at 1.20 V, and the codes of the staircase at typical moved by at most 1 LSB. An 8 um device was too weak on the slow corner for the first cycle after power-up. The staircase now starts with two dead-rail cycles after reset, which must read 0 with up asserted at every corner.
+
+Staircase slowed by the logic's coupling
+----------------------------------------
+
+The staircase cost about 2.4 times a plain whole-core cycle per nanosecond, so each corner took 28 minutes and the CI run needed 190 to 240 CPU-minutes. The cost was not the Icarus co-simulation itself. Once a deck holds an XSPICE device, ngspice lowers its truncation-error tolerance trtol from 7 to 1, and the staircase took a third more time points than the same deck without the d_cosim instance. ``.option xtrtol=7`` keeps trtol at the value of the other whole-circuit decks: 24 ns of the staircase then took 196 s of CPU time instead of 351 s, and its codes now equal those of the transfer testbench and the whole-core cycles at the same rails, since all of them run on the same numerics.
+
+Clock edge moved too close to power-up
+--------------------------------------
+
+To save CPU time the launching clock edge of the command testbenches was moved from 2.0 to 1.0 ns after the rails start. At the slow corner the receiver and the line were not settled by then: the strobe-to-launch window came out 83 ps short, the transfer codes read 1 to 2 LSB low at slow, and at vmon 0.80 V the line needed about 1.5 ns from power-up to restore its taps, so a flip-flop started its first strobe with q high. The edge is back at 2.0 ns, because in the circuit every launch follows a whole low phase.

@@ -1,0 +1,74 @@
+# jamb-tap: records of runs
+
+These are records of testbench runs that are too long for CI or that were made on an earlier state of the design, each with the run that made it. The current sign-off figures are in the README's results table and in the datasheet.
+
+## Stage delay along the line
+
+Stage delay along the line at vmon 1.00 V, from one long launch of rx and line with the flip-flop bank on every tap (`line_delay`; the extracted line from the clean-clone CI run of 2026-12-23 on commit b73dec7, the schematic with its estimated wire loads of 1 fF on each tap from a run of 2026-12-23 outside CI). Stage 1 is left out, because its input is rx's launch:
+
+| Line | Corner | Mean stage | Widest stage | Narrowest stage | Turn stage (65) | Widest above mean |
+|---|---|---|---|---|---|---|
+| extracted | typical | 68.85 ps | 69.66 ps (65) | 68.45 ps (103) | 69.66 ps | 1.18% |
+| extracted | slow | 92.17 ps | 93.49 ps (65) | 91.81 ps (2) | 93.49 ps | 1.44% |
+| extracted | fast | 50.19 ps | 51.29 ps (65) | 49.67 ps (68) | 51.29 ps | 2.19% |
+| schematic | typical | 69.97 ps | 70.03 ps (127) | 69.93 ps (118) | 70.00 ps | 0.08% |
+| schematic | slow | 92.12 ps | 92.31 ps (15) | 91.98 ps (79) | 92.09 ps | 0.20% |
+| schematic | fast | 52.17 ps | 52.53 ps (13) | 51.74 ps (86) | 52.20 ps | 0.71% |
+
+The turn is the widest stage of the extracted line at every corner, by about 1 ps, because its n wire hops a row height on Metal2.
+
+Stage delay of one INV-NOR stage with its tap loads at typical, each tap loaded by a grounded gate of the charge of a flip-flop input (`make stage-table`; the schematic with estimated wire loads on 2026-12-22, the extracted line on 2026-12-23):
+
+| vmon (V) | 0.80 | 0.85 | 0.90 | 0.95 | 1.00 | 1.05 | 1.10 | 1.15 | 1.20 |
+|---|---|---|---|---|---|---|---|---|---|
+| schematic (ps) | 131.6 | 107.9 | 90.8 | 78.0 | 68.3 | 60.6 | 54.5 | 49.5 | 45.4 |
+| extracted (ps) | 131.6 | 107.3 | 89.9 | 77.0 | 67.1 | 59.4 | 53.3 | 48.3 | 44.1 |
+
+
+## Crossings
+
+The crossings below were run before the flip-flop got its reset-side bleed device (finding 14 of the design review) and before the bank and the strobe tree were drawn, so the flip-flop columns describe the earlier flip-flop.
+
+Each block testbench was run once at the crossings that the specification's ranges allow (`make crossings`, run of 2026-12-23, the line extracted, the other blocks schematics). The targets are those of the plan: duty-cycle distortion within 30 ps, clear asserted at least 1.0 ns after the strobe leaf, the inverter nodes restored before the next launch (rx_unit's margin of tap i8 at 90% of vmon), a passed tap decided well within that gap, and no q or hold error in saff_unit, whose boundary case holds both inputs 10 mV apart about vmon/2 for 3.0 ns.
+
+| Crossing | Process, passives, temp, vdd, vmon | Stage (ps) | DCD (ps) | Clear after leaf (ns) | Restore margin (ns) | Strobe insertion (ps) | Passed tap decided (ps) | Boundary decided (ps) | q, hold errors |
+|---|---|---|---|---|---|---|---|---|---|
+| slow, low rail | ss, wcs, -20 C, 1.08 V, 0.80 V | 220.4 | 6.8 | 1.45 | 0.97 | 312 | 361 | 4012 | 2, 2 |
+| fast, low rail | ff, bcs, 105 C, 1.32 V, 0.80 V | 80.7 | -0.4 | 1.52 | 1.80 | 143 | 155 | 793 | 0, 0 |
+| ss with bcs | ss, bcs, -20 C, 1.08 V, 0.80 V | | 6.8 | 1.16 | 1.27 | | 361 | 4012 | 2, 2 |
+| ss with bcs | ss, bcs, -20 C, 1.08 V, 1.20 V | | 6.8 | 1.18 | 1.56 | | 282 | 1232 | 0, 0 |
+| ff with wcs | ff, wcs, 105 C, 1.32 V, 0.80 V | | -0.4 | 2.07 | 1.26 | | 155 | 793 | 0, 0 |
+| ff with wcs | ff, wcs, 105 C, 1.32 V, 1.20 V | | -0.4 | 2.08 | 1.32 | | 130 | 258 | 0, 0 |
+| sf | sf, typ, 27 C, 1.20 V, 0.80 V | 125.5 | -3.2 | 1.36 | 1.71 | 195 | 231 | 4004 | 2, 2 |
+| sf | sf, typ, 27 C, 1.20 V, 1.20 V | 42.6 | -3.2 | 1.37 | 1.81 | | 177 | 567 | 0, 0 |
+| fs | fs, typ, 27 C, 1.20 V, 0.80 V | 141.9 | 10.5 | 1.53 | 1.44 | 200 | 215 | 2851 | 0, 0 |
+| fs | fs, typ, 27 C, 1.20 V, 1.20 V | 45.5 | 10.5 | 1.54 | 1.64 | | 179 | 403 | 0, 0 |
+| sf, cold | sf, typ, -20 C, 1.08 V, 0.80 V | 136.8 | -4.1 | 1.25 | 1.64 | 245 | 280 | 4002 | 2, 2 |
+| sf, cold | sf, typ, -20 C, 1.08 V, 1.20 V | 42.2 | -4.1 | 1.26 | 1.73 | | 221 | 769 | 0, 0 |
+| fs, cold | fs, typ, -20 C, 1.08 V, 0.80 V | 154.8 | 12.1 | 1.40 | 1.38 | 252 | 260 | 4018 | 2, 2 |
+| fs, cold | fs, typ, -20 C, 1.08 V, 1.20 V | 45.1 | 12.1 | 1.42 | 1.59 | | 222 | 518 | 0, 0 |
+| sf, hot | sf, typ, 105 C, 1.32 V, 0.80 V | 109.1 | -5.1 | 1.58 | 1.60 | 171 | 202 | 2799 | 0, 0 |
+| sf, hot | sf, typ, 105 C, 1.32 V, 1.20 V | 43.0 | -5.1 | 1.59 | 1.67 | | 156 | 416 | 0, 0 |
+| fs, hot | fs, typ, 105 C, 1.32 V, 0.80 V | 121.6 | 9.0 | 1.78 | 1.32 | 175 | 190 | 1205 | 0, 0 |
+| fs, hot | fs, typ, 105 C, 1.32 V, 1.20 V | 45.9 | 9.0 | 1.79 | 1.47 | | 158 | 323 | 0, 0 |
+| vmon over vdd | tt, typ, 27 C, 1.08 V, 1.20 V | 44.1 | 4.6 | 1.46 | 1.53 | 248 | 220 | 522 | 0, 0 |
+| vmon over vdd | ss, wcs, -20 C, 1.08 V, 1.20 V | 53.8 | 6.8 | 1.47 | 1.26 | 312 | 282 | 1232 | 0, 0 |
+| vmon over vdd | ff, bcs, 105 C, 1.08 V, 1.20 V | 35.4 | 0.1 | 1.53 | 1.64 | 199 | 175 | 304 | 0, 0 |
+
+An empty cell is a testbench that the crossing does not reach (no kit passive in the line or the strobe tree, no vmon in the strobe tree). The strobe leaf skew is 0.0 ps at every crossing on the schematic, whose leaves are identical. The stage figure at slow and 0.80 V was taken with the 10 ns transient that the stage testbench now has.
+
+The receiver, the strobe tree and the line meet every target at every crossing. The smallest strobe-to-clear gap is 1.16 ns (ss transistors with bcs passives, 0.80 V) and the smallest restore margin 0.97 ns (slow, 0.80 V). The flip-flop's static boundary case does not decide within 3.0 ns at vmon 0.80 V on ss (either passives), sf at 27 C and -20 C and fs at -20 C, and `make crossings` fails there. At 0.40 V common mode, slow and cold, the 0.5 um input pair carries about 16 nA, so the latch does not start. In the circuit the line keeps running after the strobe, so a boundary tap's inputs part by a full swing within one stage delay, and a tap whose edge crosses at the strobe decides in 346 ps at slow and 0.80 V. The case stands in `signoff/pending` with its figures, and `doc/failures.rst` records three attempts at it: bleed devices that decided wrongly, an assist pair that settles it at 23% more tap load, and a PMOS-input sense amplifier that settles the low end but stalls at vmon 1.20 V over a 1.08 V core rail.
+
+## Runs outside CI
+
+Runs outside CI on 2026-12-22, on the schematic with estimated wire loads and before the staircase's dead-rail cycles:
+
+| Run | Result |
+|---|---|
+| `make droop-phases`: staircase at slow with the droop 0.55, 2.0 and 7.8 ns after the seventh rising edge | droop latency 1, 2 and 2 rising edges; no reversal, no wrong flag, smallest gap 1.44 ns. The target prints midscale_typical as missed there, a row that applies at typical only |
+| `make gap-crossings`: staircase at typical process with a 1.08 V core rail (vmon reaches 1.20 V) | smallest strobe-to-clear gap 1.45 ns; codes 31, 38, 52, 68, 91, 67, 60, 60, 60 with no reversal, droop latency 1, no wrong flag |
+| two-cycle whole-circuit run at fast, before the solver options were settled | 17 ns in 530 s with the default solver at reltol 1e-4; 9 ns in 164 s with KLU at reltol 1e-3 |
+
+## Planted faults before the bank was drawn
+
+Four planted faults were caught in the clean-clone CI run of 2026-12-23 on commit b73dec7: flip-flop inputs wired crossed (`tests/faults/saff_inputs_crossed.patch`) and the strobe root's second inverter gated from the wrong phase (`tests/faults/strobe_root_phase.patch`) fail slow_separation, a via left out of the line's unit (`tests/faults/line_i_via_missing.patch`) fails the line's LVS, and a majority term dropped from the bubble filter (`tests/faults/logic_majority_term_dropped.patch`) fails logic_bench. The strobe-phase fault moves the model's `window_ns` from 4.02 ns to -0.03 ns at typical (one whole-core cycle of the patched rx, outside CI), because the strobe leaves then rise 33 ps ahead of the launch.
