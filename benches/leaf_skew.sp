@@ -7,8 +7,10 @@
 * rail vdd, since ngspice turns a node named like a parameter into a stray node far along a line.
 Vdd vdd_core 0 pwl(0 0 0.2n {vdd})
 
-* clock at 125 MHz through 50 ohm, 100 ps edges, rising at 1 ns and 9 ns
-Vclk clk_source 0 pulse(0 {vdd} 0.95n 0.1n 0.1n 3.9n 8n)
+* clock through 50 ohm, 100 ps edges, rising at 1 ns and 4.5 ns
+* The first cycle is cut to 3.5 ns, long enough for the bank to decide and precharge, so the measured
+* second strobe finds the bank as in normal operation at well under half the run time.
+Vclk clk_source 0 pulse(0 {vdd} 0.95n 0.1n 0.1n 1.9n 3.5n)
 Rclk clk_source clk_in 50
 
 * strobe root, the two inverters of rx
@@ -208,7 +210,7 @@ while k <= 128
   save v(strobe{$&k})
   let k = k + 1
 end
-tran 5p 9.8n uic
+tran 5p 5.2n uic
 
 * second rising edge, after one whole decision and precharge
 let half = vecmax(v(vdd_core)) / 2
