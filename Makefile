@@ -65,14 +65,14 @@ build/flow/jamb_tap_logic_cells.spice: build/flow/jamb_tap_logic.json syn/to_spi
 .PHONY: layout layout-plot
 layout: build/layout/line.gds build/layout/strobe.gds
 
-build/layout/line.gds: layout/line.py build/.deps
+build/layout/line.gds: layout/line.py layout/shapes.py build/.deps
 	$(PYTHON) layout/line.py $@
 
-build/layout/strobe.gds: layout/strobe.py build/.deps
+build/layout/strobe.gds: layout/strobe.py layout/shapes.py build/.deps
 	$(PYTHON) layout/strobe.py $@
 
 # the bank's drawing is not complete, so it is built only on demand (signoff/extra/saff_bank.toml)
-build/layout/saff_bank.gds: layout/saff_bank.py build/.deps
+build/layout/saff_bank.gds: layout/saff_bank.py layout/shapes.py build/.deps
 	$(PYTHON) layout/saff_bank.py $@
 
 # pictures of the drawn line and of the drawn core for the README, outside CI

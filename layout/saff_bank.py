@@ -7,10 +7,8 @@ from pathlib import Path
 
 import gdstk
 
-# layer and datatype, from sg13g2.map
-ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0)}
-VIA = {1: (19, 0), 2: (29, 0)}
+from shapes import ACTIV, METAL, NWELL, POLY, PSD, box, contact, label, via
+
 
 PITCH = 15 * 0.48
 HEIGHT = 7.56
@@ -30,18 +28,6 @@ LANE_SET, LANE_RESET = 4.53, 4.94
 TAIL_LANE = 2.87
 # the vdd rail steps up where the driver's drains sit under it
 RAIL_NARROW = 7.28
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-
-def contact(cell, x, y):
-    box(cell, CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-
-
-def via(cell, level, x, y):
-    box(cell, VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
 def via1(cell, x, y, vertical=True, upper="v"):
@@ -288,11 +274,6 @@ def draw_output(cell):
         landing(cell, column_x, 6.91)
     box(cell, METAL[2], 5.38, 6.81, 6.60, 7.01)
     box(cell, METAL[2], Q_X - 0.1, 6.81, Q_X + 0.1, HEIGHT)
-
-
-def label(cell, level, name, x, y, half=0.1):
-    box(cell, (METAL[level][0], 2), x - half, y - half, x + half, y + half)
-    cell.add(gdstk.Label(name, (x, y), layer=METAL[level][0], texttype=25))
 
 
 def place(stage, x, y):
