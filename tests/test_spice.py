@@ -119,3 +119,16 @@ def test_children_cpu_counts_a_finished_simulation_only():
     subprocess.run([sys.executable, "-c", "sum(range(3 * 10**7))"], check=True)
     spent = spice.children_cpu_minutes() - before
     assert 0.1 / 60 < spent < 30 / 60
+
+
+def test_launch_deck_loads_every_tap_once():
+    taps = spice.launch_deck("* header\n", "cells.spice", ["launch"], 4e-9, 6.6e-9)
+    assert sum(line.startswith("Xtap") for line in taps.splitlines()) == spice.TAPS
+    assert "Xtap1 n1 i1 vdd_core 0 saff_tap_load" in taps and "saff_bank" not in taps
+    bank = spice.launch_deck("* header\n", "cells.spice", ["launch"], 4e-9, 6.6e-9, loads="bank")
+    assert "Xtap" not in bank and bank.count("strobe_idle") == spice.TAPS + 2
+
+
+def test_unknown_tap_load_fails():
+    with pytest.raises(spice.SpiceError):
+        spice.launch_deck("* header\n", "cells.spice", ["launch"], 4e-9, 6.6e-9, loads="nothing")
