@@ -99,7 +99,7 @@ Operation and timing
 
 The code of a cycle is the number of taps whose edge has crossed when the flip-flops sample, so it is the sampling window divided by the stage delay, at most 127. The window runs from the launch at stage 1 to the strobe leaves, plus the flip-flops' aperture, the latest crossing after the leaf that a flip-flop still registers as passed. The window is set by the core rail and does not depend on vmon, while the aperture shrinks as the tap edges get faster. The code sampled at a falling edge is registered at the next rising edge of clk_logic, so a droop that starts just after a launch reaches the code at the second rising edge after it.
 
-The corners are typical (tt, vdd 1.20 V, 27 C), slow (ss, vdd 1.08 V, -20 C, passives wcs) and fast (ff, vdd 1.32 V, 105 C, passives bcs). Unless noted, figures come from the clean-clone CI run of 2026-12-23 (``.ci/run``, ``signoff run``), with the drawn line's capacitance-only extraction in the whole circuit and rx, the strobe tree and the flip-flop bank as schematics.
+The corners are typical (tt, vdd 1.20 V, 27 C), slow (ss, vdd 1.08 V, -20 C, passives wcs) and fast (ff, vdd 1.32 V, 105 C, passives bcs). Unless noted, the tables below come from the clean-clone CI run of 2026-12-23 on commit b73dec7 (``.ci/run``, ``signoff run``), with the drawn line's capacitance-only extraction in the whole circuit and rx, the strobe tree and the flip-flop bank as schematics. Since then the strobe tree is drawn and extracted in every testbench, the flip-flop has a reset-side bleed and the staircase shares the other testbenches' numerics, which together lower the codes by up to 3 LSB near the top of the range; the README's results table gives every row on that circuit, with the staircase's codes.
 
 .. list-table:: Timing at vmon 1.00 V
    :header-rows: 1
@@ -412,7 +412,7 @@ The model (``model/equations.py``) counts the taps k whose crossing time falls i
     W_k(V)  = W + s_k + aperture_offset + aperture_slope tau(V)
     code(V) = number of k in 1..127 with t_k(V) <= W_k(V)
 
-The model testbench (``model/model_bench.py``) fits it at each corner from block simulations at that corner: one long launch of rx and the extracted line with the flip-flop bank as tap loads at 0.80, 1.00 and 1.20 V gives tau, t1 and the turn at each rail, from a straight-line fit of the crossing times against k; a bisection of one flip-flop's aperture with the recorded leaf and tap edges gives the aperture at the same rails; and the whole-core cycles give the window W and each leaf's offset s_k. It then compares the model's code with the whole core at the five staircase levels.
+The model testbench (``model/model_bench.py``) fits it at each corner from block simulations at that corner: one long launch of rx and the extracted line with tap loads at 0.80, 1.00 and 1.20 V (only the devices of each idle flip-flop that touch its taps) gives tau, t1 and the turn at each rail, from a straight-line fit of the crossing times against k; a bisection of one flip-flop's aperture with the recorded leaf and tap edges gives the aperture at the same rails; and the whole-core cycles give the window W and each leaf's offset s_k. It then compares the model's code with the whole core at the five staircase levels.
 
 .. list-table:: Fitted parameters
    :header-rows: 1
@@ -712,7 +712,10 @@ The line is drawn by ``layout/line.py`` (gdstk) as 128 units of 7.20 um pitch in
 .. image:: line_layout.png
    :alt: drawn line
 
-The flip-flop bank, the strobe tree and rx are not drawn yet, so the macro's area is not known. The routed logic holds 8417 um² of standard cells in a die of 198 by 198 um (33% used).
+The strobe tree is drawn by ``layout/strobe.py`` over the bank, with its 147 drivers in a band of 7.80 um beyond each row of flip-flop cells and its wires on Metal3 and Metal4, every branch split at its midpoint. It has no DRC error and its LVS matches (294 devices, ``signoff/strobe.toml``). Its extracted wiring is 436 fF, of which the two row nets carry 50 fF each, the 16 group nets 11 fF each and the 128 leaf stubs 0.8 fF each. The leaves lie within 1.38 ps of each other at slow and 0.92 ps at typical on the bank's schematic, and the tree's insertion from strobe_root is 254 ps at slow. The flip-flop bank's drawing (``layout/saff_bank.py``) is not complete. The core, with the bank's cells in place, is 467.4 by 44.0 um (20580 um²). The routed logic holds 8417 um² of standard cells in a die of 198 by 198 um (33% used).
+
+.. image:: core_layout.png
+   :alt: drawn core
 
 Continuous ramp
 ---------------
@@ -739,8 +742,6 @@ The rail is about 5 mV higher at the strobe than at the launch. The slow and fas
 Unmet and open items
 --------------------
 
-Every binding row of the specification is met at every corner it names (``SIGNOFF PASS`` for both configurations in the CI run above). ``signoff/pending`` holds one item, a crossing case of the flip-flop's own testbench, not a row:
+Every binding row of the specification is met at every corner it names, with the line and the strobe tree extracted (``SIGNOFF PASS`` for ``signoff/jamb_tap.toml`` and ``signoff/line.toml`` in the CI run that the README names). ``signoff/pending`` holds the items that are not met, each with its figure: the bank's incomplete drawing and its own decision row (311 ps at slow on the schematic against 300 ps), the tree's skew row, met on the bank's schematic only, the boundary tap's register margin (1.988 ns at slow and 0.80 V against the 3.3 ns that the logic's timing assumes, outside CI), and the flip-flop's static boundary case at the slow crossings, with three recorded attempts.
 
-- the static boundary case of ``saff_unit`` (inputs held 10 mV apart about vmon/2 for 3.0 ns) does not decide at vmon 0.80 V on ss at -20 C, sf at 27 C and -20 C, fs at -20 C and tt, and at 0.90 and 1.00 V on the slow corner (``make crossings``, 2026-12-23). Three attempts are recorded in the project's failure notes: bleed devices beside the input pair decided wrongly, a PMOS assist pair settled every case at 23% more tap load and 0.09 ns of margin near 1.05 V slow, and a PMOS-input sense amplifier settled the low end but stalls at vmon 1.20 V over a 1.08 V core rail on ss and fs at -20 C. In the circuit the line keeps running after the strobe, so a tap whose edge crosses at the strobe decides within 346 ps at slow and 0.80 V.
-
-Not done yet: the flip-flop bank, the strobe tree and rx are not drawn, so their wiring is estimated and the macro has no layout. The line's extraction is capacitance only, so rail resistance is covered by hand sizing (5.5 mV on vmon at the peak current). The slow and fast corners were not run on the continuous ramp or the duty-cycle check. The jitter figures are estimates from ``.noise``.
+Not done yet: the flip-flop bank's drawing is incomplete and rx is not drawn, so the macro's layout is not complete. The extractions are capacitance only, so rail resistance is covered by hand sizing (5.5 mV on vmon at the peak current). The slow and fast corners were not run on the continuous ramp or the duty-cycle check. The jitter figures are estimates from ``.noise``.
