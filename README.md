@@ -63,20 +63,22 @@ Three planted faults are caught in the same run: flip-flop inputs wired crossed 
 
 ### CPU time
 
-The whole CI run took 32.8 min of wall time and 189.4 CPU-minutes (user and system, children included, as `.ci/run` prints them) on this machine's eight cores. Each command testbench prints the CPU time of its own simulations (`ngspice_cpu_min`); the plain decks, each one ngspice run, are given by their wall time under the same load.
+The whole CI run on commit 9c42cd6 (same row figures as the run on fc67c90 above) took 30.6 min of wall time and 177.2 CPU-minutes (user and system, children included, as `.ci/run` prints them) on this machine's eight cores, over the 150 CPU-minutes that CI allows. Each command testbench prints the CPU time of its own simulations (`ngspice_cpu_min`); the plain decks, each one ngspice run, are given by their wall time under the same load.
 
 | Testbench | Typical | Slow | Fast |
 |---|---|---|---|
-| staircase (deck, wall) | 26.2 min | 25.8 min | 27.0 min |
-| model | 19.1 min | 13.8 min | 14.5 min |
-| transfer | 10.6 min | 10.1 min | 10.6 min |
-| mismatch | 13.4 min | | |
-| power (deck, wall) | 13.5 min | | |
-| separation | 5.2 min | | |
-| leaf_skew (`signoff/strobe.toml`, deck, wall) | 5.7 min | 6.0 min | 5.6 min |
-| line_delay (`signoff/line.toml`) | 1.2 min | 1.3 min | 1.2 min |
+| staircase (deck, wall) | 25.0 min | 24.4 min | 25.4 min |
+| model | 16.9 min | 12.5 min | 13.2 min |
+| transfer | 9.8 min | 9.6 min | 10.1 min |
+| mismatch | 12.6 min | | |
+| power (deck, wall) | 12.6 min | | |
+| separation | 4.7 min | | |
+| leaf_skew (`signoff/strobe.toml`, deck, wall) | 5.4 min | 5.7 min | 5.2 min |
+| line_delay (`signoff/line.toml`) | 1.1 min | 1.1 min | 1.0 min |
 
-Four cuts brought the run from 190 to 240 CPU-minutes to this. With an XSPICE device in the deck ngspice lowers its truncation-error tolerance from 7 to 1, which had cost the staircase half its time; `xtrtol=7` keeps the other decks' setting. Launches load each tap with only the flip-flop devices that touch it (`benches/tap_load.spice`: the input pair, the tail, the bleed and the inner precharge devices, biased as in the idle bank), which gives the whole idle bank's stage delay within 0.002% on the mean and 0.028% on the widest stage (`make tap-load-check`, typical, bank and line as in the CI run on commit 34610bd, the bank as its schematic). The power testbench simulates one cycle after reset instead of two, and the logic_flow testbench reads the build's own flow run instead of routing the logic a second time. The leaf-skew testbench measures a second strobe 3.5 ns after the first. A launch edge 1 ns after power-up was tried and reverted (`doc/failures.rst`).
+The same simulations take 20 to 40% less CPU time when run alone (transfer 8.4 min, the staircase about 15 min and the model 13 min at typical), because the run starts up to about 17 simulations at once on eight cores. Clean-clone runs of the same testbenches gave 153.8, 189.4 and 177.2 CPU-minutes. The run stands in the pending list as ci_cpu_minutes.
+
+These cuts were made. With an XSPICE device in the deck ngspice lowers its truncation-error tolerance from 7 to 1, which had cost the staircase half its time; `xtrtol=7` keeps the other decks' setting. Launches load each tap with only the flip-flop devices that touch it (`benches/tap_load.spice`: the input pair, the tail, the bleed and the inner precharge devices, biased as in the idle bank), which gives the whole idle bank's stage delay within 0.002% on the mean and 0.028% on the widest stage (`make tap-load-check`, typical, on the schematic bank, 2026-12-23). The power testbench simulates one cycle after reset instead of two, the logic_flow testbench reads the build's own flow run instead of routing the logic a second time, and the leaf-skew testbench measures a second strobe 3.5 ns after the first. A launch edge 1 ns after power-up was tried and reverted (`doc/failures.rst`).
 
 ## Open items
 
@@ -89,6 +91,7 @@ Four cuts brought the run from 190 to 240 CPU-minutes to this. With an XSPICE de
 | strobe:spec:leaf_skew | met on the bank's schematic only, until the bank is drawn |
 | boundary_register_margin | with the launch swept in 1 ps steps across the boundary tap at slow and 0.80 V, q settles 1.988 ns before the next register edge, against the 3.3 ns that the logic's timing assumes (`make boundary-sweep`, outside CI, 40.7 CPU-minutes) |
 | crossing_saff_static_boundary | the flip-flop's static boundary case at the slow crossings, with three recorded attempts |
+| ci_cpu_minutes | the clean-clone CI run takes 177.2 CPU-minutes against 150 |
 
 Run records outside CI (crossings of the specification's ranges, stage-delay tables, droop phases) are in `doc/runs.md`.
 
