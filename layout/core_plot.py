@@ -32,6 +32,7 @@ if os.path.exists(properties):
     view.load_layer_props(properties)
 view.max_hier()
 view.set_config("background-color", "#ffffff")
+view.set_config("text-visible", "false")
 
 view.zoom_fit()
 view.save_image(out, 1600, max(120, int(1600 * box.height() / box.width())))
