@@ -46,8 +46,15 @@ def uniformity(stages):
     }
 
 
-def main():
+def launch_stages(folder, header_text, netlist, high, loads="taps"):
+    """Stage delays of one long launch of rx and line with the given tap loads, run in folder."""
     probes = ["launch"] + [name for k in range(1, spice.TAPS + 1) for name in (f"i{k}", f"n{k}")]
+    deck = spice.launch_deck(header_text, netlist, probes, HIGH_PHASE, spice.FIRST_EDGE + HIGH_PHASE - 0.5e-9, loads)
+    spice.run(folder, "launch", deck)
+    return stage_delays(tap_delays(read_wrdata(folder / "launch.txt", probes), high))
+
+
+def main():
     try:
         folder = Path(spice.setting("DIR"))
         header_path = spice.setting("HEADER")
@@ -55,9 +62,7 @@ def main():
         high = float(spice.setting("VDD"))
         # rx drives the line here, so its schematic comes from the project
         drivers = f".include {ROOT}/ip/rx.spice\n"
-        deck = spice.launch_deck(spice.header(header_path) + drivers, netlist, probes, HIGH_PHASE, spice.FIRST_EDGE + HIGH_PHASE - 0.5e-9)
-        spice.run(folder, "launch", deck)
-        stages = stage_delays(tap_delays(read_wrdata(folder / "launch.txt", probes), high))
+        stages = launch_stages(folder, spice.header(header_path) + drivers, netlist, high)
     except (spice.SpiceError, WaveError) as error:
         print(f"line_delay: {error}", file=sys.stderr)
         return 1

@@ -5,9 +5,8 @@ import sys
 import numpy as np
 
 import spice
-from line_delay import HIGH_PHASE, stage_delays
-from transfer import tap_delays
-from waves import WaveError, read_wrdata
+from line_delay import launch_stages
+from waves import WaveError
 
 
 def difference(bank, taps):
@@ -20,16 +19,13 @@ def difference(bank, taps):
 
 
 def main():
-    probes = ["launch"] + [name for k in range(1, spice.TAPS + 1) for name in (f"i{k}", f"n{k}")]
     try:
         folder, header_path, netlist, high = spice.settings()
 
         def launch(loads):
             run = folder / loads
             run.mkdir(exist_ok=True)
-            deck = spice.launch_deck(spice.header(header_path), netlist, probes, HIGH_PHASE, HIGH_PHASE + 1.5e-9, loads)
-            spice.run(run, "launch", deck)
-            return stage_delays(tap_delays(read_wrdata(run / "launch.txt", probes), high))
+            return launch_stages(run, spice.header(header_path), netlist, high, loads)
 
         bank, taps = spice.each(launch, ["bank", "taps"])
         bank_mean, taps_mean, widest = difference(bank, taps)
