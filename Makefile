@@ -4,9 +4,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR ?= /tmp
 
-.PHONY: all deps rtl synth sta flow staircase check test signoff stage-table droop-phases gap-crossings clean
+.PHONY: all deps rtl synth sta flow gatesim-models late-tap staircase check test signoff stage-table droop-phases gap-crossings clean
 
-all: deps rtl flow
+all: deps rtl flow gatesim-models
 
 # python packages the testbenches and tests import
 deps: build/.deps
@@ -60,6 +60,21 @@ build/flow/jamb_tap_logic.json: build/flow/figures.txt
 
 build/flow/jamb_tap_logic_cells.spice: build/flow/jamb_tap_logic.json syn/to_spice.py
 	$(PYTHON) syn/to_spice.py $< jamb_tap_logic $(KIT_CELLS)/spice/sg13g2_stdcell.spice $@ --ports $(LOGIC_PORTS)
+
+# the kit's cell models with plain module paths, for Icarus runs of the routed logic with SDF delays
+GATESIM_MODELS := build/gatesim/sg13g2_stdcell.v
+
+gatesim-models: $(GATESIM_MODELS)
+
+$(GATESIM_MODELS): syn/plain_cell_models.py $(KIT_CELLS)/verilog/sg13g2_stdcell.v $(KIT_CELLS)/verilog/sg13g2_udp.v
+	$(PYTHON) syn/plain_cell_models.py $(@D)
+
+# a late tap swept across the register edge of the routed logic at the slow and fast Liberty, as in
+# sign-off, with another flow folder if given (LATE_TAP_FLOW=build/flow_binary)
+LATE_TAP_FLOW ?= build/flow
+
+late-tap: $(GATESIM_MODELS) $(LATE_TAP_FLOW)/figures.txt
+	$(PYTHON) benches/late_tap.py $(LATE_TAP_FLOW) --out build/late_tap
 
 # the line's layout, drawn by script
 .PHONY: layout layout-plot

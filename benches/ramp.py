@@ -20,7 +20,8 @@ PERIOD = 8e-9
 # first rising 50% crossing of clk_in, as in the staircase
 CLOCK_EDGE = 1.0e-9
 WARM_UP_CYCLES = 1
-REGISTER_SETTLE = 1.5e-9
+# code may move more than once until 1.5 ns after the register edge
+READ_AFTER_EDGE = 3.0e-9
 TARGET = 60
 COLUMNS = ["clk_in", "vmon", "launch", "strobe1"] + [f"code{bit}" for bit in range(7)]
 
@@ -45,7 +46,7 @@ def ramp_deck(header_text, netlist, root, start, end, cycles, output):
     # measured cycle's clock edge so that consecutive segments join without a gap or an overlap
     ramp_start = CLOCK_EDGE + WARM_UP_CYCLES * PERIOD
     ramp_end = ramp_start + cycles * PERIOD
-    stop = ramp_end + REGISTER_SETTLE + 0.5e-9
+    stop = ramp_end + READ_AFTER_EDGE + 0.5e-9
 
     qs = spice.names("q")
     targets = [f"target{bit}" for bit in range(7)]
@@ -100,7 +101,7 @@ def ramp_deck(header_text, netlist, root, start, end, cycles, output):
 def segment_cycles(waves, high, cycles):
     """Rail at the launch and at the first strobe leaf, and the registered code, of each cycle after the warm-up.
 
-    The decisions of cycle n are registered at rising edge n + 1 and read REGISTER_SETTLE after it."""
+    The decisions of cycle n are registered at rising edge n + 1 and read READ_AFTER_EDGE after it."""
     time = waves["time"]
     edges = crossings(time, waves["clk_in"], high / 2)
     if edges.size < WARM_UP_CYCLES + cycles + 1:
@@ -114,7 +115,7 @@ def segment_cycles(waves, high, cycles):
         strobe = first_after(strobes, edges[n])
         if launch is None or strobe is None or not launch < strobe < edges[n + 1]:
             raise WaveError(f"cycle {n}: no launch followed by a strobe before the next clock edge")
-        read = edges[n + 1] + REGISTER_SETTLE
+        read = edges[n + 1] + READ_AFTER_EDGE
         if read > time[-1]:
             raise WaveError(f"the run ends before the code of cycle {n} is registered")
         bits = [sample(time, waves[f"code{bit}"], read) > high / 2 for bit in range(7)]

@@ -207,7 +207,7 @@ Aout [ code0_d code1_d code2_d code3_d code4_d code5_d code6_d up_d down_d ]
 .control
 save v(clk_in) v(vmon_rail) v(vdd_core) v(xcore.clear) v(xcore.strobe1) v(xcore.strobe128) v(code6)
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(up) v(down)
-tran 20p 98.6n uic
+tran 20p 100.1n uic
 wrdata staircase.txt v(clk_in) v(vmon_rail) v(vdd_core) v(xcore.clear) v(xcore.strobe1)
 + v(xcore.strobe128) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(up) v(down)
 .endc

@@ -17,14 +17,17 @@ WARM_UP_CYCLES = 1
 LEADING_CYCLES = DEAD_CYCLES + WARM_UP_CYCLES
 DROOP_CYCLE = LEADING_CYCLES + 6
 DROOP_AT = float(os.environ.get("SIGNOFF_DROOP_AT", "0.55e-9"))
-REGISTER_SETTLE = 1.5e-9
+# code and flags may move more than once until 1.5 and 2.5 ns after the register edge
+READ_AFTER_EDGE = 3.0e-9
 HIGH_PHASE = 4.0e-9
 STEADY_RAIL = 2e-3
 
 
 def registered_codes(waves, edges, high):
     """Code and flags read after each rising edge of clk_in."""
-    at = edges + REGISTER_SETTLE
+    at = edges + READ_AFTER_EDGE
+    if at[-1] > waves["time"][-1]:
+        raise WaveError("the run ends before the last registered code can be read")
     bits = [sample(waves["time"], waves[f"code{bit}"], at) > high / 2 for bit in range(7)]
     code = sum(bit.astype(int) << position for position, bit in enumerate(bits))
     up = sample(waves["time"], waves["up"], at) > high / 2

@@ -48,7 +48,7 @@ The code is untrimmed. It rises with vmon, is lower on a slow die and counts the
    * - logic
      - ``rtl/jamb_tap_logic.sv``
      - vdd
-     - majority-of-three filter, one-hot edge, seven 64-input OR trees, compare with the target, one register stage on the rising edge of clk_logic
+     - majority-of-three filter, thermometer-to-Gray encoder, Gray and target registers on the rising edge of clk_logic, Gray-to-binary decode and compare after the register
 
 Ports
 -----
@@ -76,11 +76,11 @@ Ports
    * - code[6:0]
      - output
      - vdd
-     - registered code, 0 to 127, saturating at 127
+     - code, 0 to 127, saturating at 127, decoded from a Gray register and settled 1.5 ns after the rising edge of clk_logic
    * - up, down
      - output
      - vdd
-     - up is asserted while code < target, down while code > target; neither means hold
+     - up is asserted while code < target, down while code > target, with the target as registered on the same edge; neither means hold. Settled 2.5 ns after the rising edge of clk_logic
    * - vmon
      - supply
      - 0.80 to 1.20 V
@@ -672,9 +672,13 @@ The vmon rail of a regulator must hold the peak at the clear release with its ow
 Logic
 -----
 
-The logic takes the 127 decisions at the falling edge, fills single bubbles with a majority of three over each tap and its neighbours (tap 0 passed and tap 128 not reached are implied), marks the one tap where the filtered code steps from passed to not reached, forms each code bit as the OR of the marked taps whose index has that bit set, and compares the code with the target. Code, up and down are registered on the rising edge of clk_logic and cleared by rst_n.
+The logic takes the 127 decisions at the falling edge and fills single bubbles with a majority of three over each tap and its neighbours (tap 0 passed and tap 128 not reached are implied). A thermometer-to-Gray encoder follows, in which every filtered tap feeds exactly one Gray bit: bit b is the OR of the windows filtered[(4m+1) 2^b] and not filtered[(4m+3) 2^b] over m, so tap k feeds the bit of its lowest set index bit (tap 64 alone makes bit 6, and every odd tap feeds bit 0). Seven Gray flip-flops and seven flip-flops that hold the target take the rising edge of clk_logic and are cleared by rst_n. code is the Gray register turned to binary by balanced XOR trees of at most three levels, and up and down compare it with the held target. Nothing else is registered, so the droop still reaches the code at the second rising edge.
 
-The logic goes through the kit's stock OpenROAD flow (``syn/flow.sh``, ``syn/config.mk``) with the slow and fast Liberty corners and a 5% derate, with q taken as arriving 4.7 ns after clk_logic.
+A boundary tap whose flip-flop decides late can settle close to the register edge. Because such a tap moves only its own Gray bit, the register takes the code on one side of the tap or the other, and two adjacent late taps give a code between their two end states. A binary encoder (a one-hot edge into seven OR trees) spread one late tap over several code bits on paths of unequal delay and registered codes up to 94 LSB off (``doc/failures.rst``).
+
+In reset the code and the held target are both 0, so up and down are low. With the monitored rail dead every tap reads not reached, and the code reads 0 with up asserted for any target above 0.
+
+The logic goes through the kit's stock OpenROAD flow (``syn/flow.sh``, ``syn/config.mk``) with the slow and fast Liberty corners and a 5% derate, with q taken as arriving 4.7 ns after clk_logic. The SDC requires code within 1.5 ns and the flags within 2.5 ns of the rising edge at the clk_logic pin, including the clock tree. Synthesis would fold the Gray decode into a chain of six XOR gates, so each XOR of the decode is a kept cell, and the compare decodes the register on its own so that it loads no output net. The ports are not buffered and the clock tree is built of buf_16 cells, 0.26 ns from clk_logic to the registers at the slow corner. Outputs may change more than once before they settle, so a controller samples them on the next rising edge of clk_logic. Testbenches read them 3.0 ns after the rising edge of clk_in, about 2.8 ns after clk_logic.
 
 .. list-table::
    :header-rows: 1
@@ -684,25 +688,42 @@ The logic goes through the kit's stock OpenROAD flow (``syn/flow.sh``, ``syn/con
      - Value
      - Testbench
    * - worst setup slack, slow and fast corners, 5% derate (ns)
-     - 0.370
+     - 0.083
      - logic_flow
    * - worst hold slack, slow and fast corners, 5% derate (ns)
-     - 0.075
+     - 0.162
      - logic_flow
    * - detailed-route violations
      - 0
      - logic_flow
-   * - routed cells, fillers left out
-     - 857
-     - logic_flow
-   * - failed checks of the self-checking testbench, of 144174
+   * - clk_logic to code settled, slow Liberty, 5% derate, OpenSTA (ns)
+     - 1.417
+     - late_tap
+   * - clk_logic to up and down settled, slow Liberty, 5% derate, OpenSTA (ns)
+     - 2.294
+     - late_tap
+   * - clk_logic to the last code change seen at gate level, slow and fast Liberty (ns)
+     - 1.337, 0.579
+     - late_tap
+   * - clk_logic to the last flag change seen at gate level, slow and fast Liberty (ns)
+     - 2.172, 0.930
+     - late_tap
+   * - codes more than 1 LSB from both end states while taps settle late, of 437184 reads
+     - 0
+     - late_tap
+   * - reads at which up or down disagree with the code and the held target
+     - 0
+     - late_tap
+   * - failed checks of the self-checking testbench
      - 0
      - logic_bench
    * - outputs unknown after reset
      - 0
      - logic_reset
 
-The self-checking testbench (``tests/logic/logic_bench.sv``) compares the registered outputs with a reference model written as a loop over the majority votes, for every thermometer code against every target, a single bubble at every position on both sides of the edge of every code, all zeros, all ones, seeded patterns of separated bubbles and resets in both clock phases. Two bubbles next to each other leave two edges after the filter, and the code is then the OR of both indices; the testbench does not drive such patterns.
+The late-tap testbench (``benches/late_tap.py``, ``tests/logic/late_tap.sv``) simulates the routed netlist in Icarus with the delays that OpenSTA writes from the flow's SPEF, once at the kit's slow and once at its fast Liberty. The kit's cell models keep every delay at zero for their edge- and state-dependent paths, so ``syn/plain_cell_models.py`` writes a copy with one plain path for each input and output into ``build/gatesim``, and the SDF takes the largest delay of each pin pair's conditions. For every k from 1 to 127 and both directions, taps 1 to k-1 are passed and q[k] flips at times from 4.70 to 9.00 ns after a rising edge of clk_logic in 20 ps steps, past the next register edge. The same is done for taps k and k+1 flipping 20 ps apart. The outputs are read 2.8 ns after the next two rising edges. The testbench fails when a clock-to-output or q-to-register delay is zero, when an arc of a cell has no annotated delay, when a sweep does not cross the register edge or when a record is missing. The boundary sweep (``make boundary-sweep``, outside CI) found the boundary tap's q settled about 6.5 ns after the rising edge of clk_in at the slow corner and 0.80 V, inside that window.
+
+The self-checking testbench (``tests/logic/logic_bench.sv``) compares the outputs with a reference model written as a loop over the majority votes, for every thermometer code against every target, a single bubble at every position on both sides of the edge of every code, all zeros, all ones, seeded patterns of separated bubbles and resets in both clock phases, with the target changed in the low phase. Any output move away from a rising edge or the assertion of reset fails. Two bubbles next to each other leave two edges after the filter, and each edge then feeds its Gray windows, so the code is not the highest passed tap; the testbench does not drive such patterns.
 
 Layout
 ------
@@ -712,7 +733,7 @@ The line is drawn by ``layout/line.py`` (gdstk) as 128 units of 7.20 um pitch in
 .. image:: line_layout.png
    :alt: drawn line
 
-The strobe tree is drawn by ``layout/strobe.py`` over the bank, with its 147 drivers in a band of 7.80 um beyond each row of flip-flop cells and its wires on Metal3 and Metal4, every branch split at its midpoint. It has no DRC error and its LVS matches (294 devices, ``signoff/strobe.toml``). Its extracted wiring is 436 fF, of which the two row nets carry 50 fF each, the 16 group nets 11 fF each and the 128 leaf stubs 0.8 fF each. The leaves lie within 1.38 ps of each other at slow and 0.92 ps at typical on the bank's schematic, and the tree's insertion from strobe_root is 254 ps at slow. The flip-flop bank's drawing (``layout/saff_bank.py``) is not complete. The core, with the bank's cells in place, is 467.4 by 44.0 um (20580 um²). The routed logic holds 8417 um² of standard cells in a die of 198 by 198 um (33% used).
+The strobe tree is drawn by ``layout/strobe.py`` over the bank, with its 147 drivers in a band of 7.80 um beyond each row of flip-flop cells and its wires on Metal3 and Metal4, every branch split at its midpoint. It has no DRC error and its LVS matches (294 devices, ``signoff/strobe.toml``). Its extracted wiring is 436 fF, of which the two row nets carry 50 fF each, the 16 group nets 11 fF each and the 128 leaf stubs 0.8 fF each. The leaves lie within 1.38 ps of each other at slow and 0.92 ps at typical on the bank's schematic, and the tree's insertion from strobe_root is 254 ps at slow. The flip-flop bank's drawing (``layout/saff_bank.py``) is not complete. The core, with the bank's cells in place, is 467.4 by 44.0 um (20580 um²). The routed logic holds 503 cells of 5541 um² in a die of 168.7 by 168.7 um (32% of its core used).
 
 .. image:: core_layout.png
    :alt: drawn core
@@ -742,6 +763,6 @@ The rail is about 5 mV higher at the strobe than at the launch. The slow and fas
 Unmet and open items
 --------------------
 
-Every binding row of the specification is met at every corner it names, with the line and the strobe tree extracted (``SIGNOFF PASS`` for ``signoff/jamb_tap.toml`` and ``signoff/line.toml`` in the CI run that the README names). ``signoff/pending`` holds the items that are not met, each with its figure: the bank's incomplete drawing and its own decision row (311 ps at slow on the schematic against 300 ps), the tree's skew row, met on the bank's schematic only, the boundary tap's register margin (1.988 ns at slow and 0.80 V against the 3.3 ns that the logic's timing assumes, outside CI), and the flip-flop's static boundary case at the slow crossings, with three recorded attempts.
+Every binding row of the specification is met at every corner it names, with the line and the strobe tree extracted (``SIGNOFF PASS`` for ``signoff/jamb_tap.toml`` and ``signoff/line.toml`` in the CI run that the README names). ``signoff/pending`` holds the items that are not met, each with its figure: the bank's incomplete drawing and its own decision row (311 ps at slow on the schematic against 300 ps), the tree's skew row, met on the bank's schematic only, and the flip-flop's static boundary case at the slow crossings, with three recorded attempts.
 
 Not done yet: the flip-flop bank's drawing is incomplete and rx is not drawn, so the macro's layout is not complete. The extractions are capacitance only, so rail resistance is covered by hand sizing (5.5 mV on vmon at the peak current). The slow and fast corners were not run on the continuous ramp or the duty-cycle check. The jitter figures are estimates from ``.noise``.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and again after the first cut changed the strobe tree, the flip-flop latch and the clear delay. Each finding below names its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The first ten come from the review of the plan, 11 to 18 from the review of the changed plan, 19 to 21 from the review of the first whole circuit, read as netlists and as waveforms of a clean-clone CI run, and 22 to 25 from the review of the drawn line and of the plan for the drawn core.
+The plan was reviewed before design work by reviewers who had no part in it, and again after the first cut changed the strobe tree, the flip-flop latch and the clear delay. Each finding below names its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The first ten come from the review of the plan, 11 to 18 from the review of the changed plan, 19 to 21 from the review of the first whole circuit, read as netlists and as waveforms of a clean-clone CI run, 22 to 25 from the review of the drawn line and of the plan for the drawn core, and 26 to 29 from the review of the drawn strobe tree, in which the routed logic was simulated at gate level with the flow's own delays.
 
 .. list-table::
    :header-rows: 1
@@ -163,6 +163,30 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - serious for sign-off
      - the leaf drivers are drawn in the strobe tree's own GDS, in a band beyond each flip-flop's far edge, and reach each flip-flop's strobe pad on Metal3; each GDS matches its own schematic
      - LVS of ``signoff/strobe.toml`` (match); the bank's own LVS in ``signoff/saff_bank.toml`` once it is drawn
+   * - 26
+     - A late boundary tap corrupts the binary code
+     - the boundary tap's flip-flop decides up to 2171 ps after its leaf at slow and 0.80 V, so its q settles about 6.5 ns after the rising edge. In the routed logic with the flow's delays at the slow Liberty, taps 1 to k-1 passed and q[k] flipping late, the one-hot edge and seven OR trees registered a code other than k-1 or k at 121 of 780 points whenever q[k] settled 6.35 to 7.35 ns after the edge, up to 63 LSB off
+     - serious
+     - a thermometer-to-Gray encoder in which every filtered tap feeds exactly one Gray bit, seven Gray and seven target flip-flops, and Gray-to-binary and the compare after the register with no second register stage
+     - the ``late_tap`` testbench and its rows ``late_tap_codes`` and ``late_tap_flags``; the binary encoder (``tests/faults/logic_binary_encoder.patch``) is a planted fault that must fail ``late_tap_codes``
+   * - 27
+     - Flags decoded after the register are unknown in reset
+     - with the compare after the register and the target taken straight from its pins, up and down are unknown while the target is unknown in reset, and they move when the target changes in the low phase
+     - serious
+     - the target is registered on the same edge as the Gray code and reset to 0, so code and target are both 0 in reset and the flags change only after a rising edge
+     - ``logic_reset`` (no unknown output in reset with every input unknown) and ``logic_bench`` (outputs move only on a rising edge or on reset while the target changes in the low phase)
+   * - 28
+     - Outputs read before they settle
+     - the decode and compare after the register take about 1.8 ns at the slow Liberty with derate, and the staircase read the outputs 1.5 ns after clk_in rose; a step from 59 to 60 with target 60 passes through 63 and 61 on the way, so down pulses for about a nanosecond
+     - serious
+     - the SDC's output delays require code within 1.5 ns and the flags within 2.5 ns of the edge at clk_logic, at the slow Liberty with 5% derate; the two inner levels of the three-level Gray decode are kept as nets so that synthesis does not fold them into a chain; the staircase and the ramp read the outputs 3.0 ns after each rising edge of clk_in
+     - the flow's setup slack (``logic_setup_slack``); ``late_tap`` prints the clock-to-output times from OpenSTA and the latest output change it saw; the staircase's read time
+   * - 29
+     - No testbench can show a late tap
+     - the staircase runs the logic as zero-delay RTL, logic_bench and logic_reset are zero-delay, and the flow times q as settled 4.7 ns after clk_logic, so the binary encoder passed every row, and so would a Gray code formed as bin ^ (bin >> 1) from it
+     - serious for sign-off
+     - a gate-level testbench of the routed netlist with the flow's delays from its SPEF at the slow and fast Liberty, q[k] swept in 20 ps steps from the SDC's q arrival to past the next register edge for every k and both directions, and two adjacent taps likewise
+     - ``late_tap`` in CI, which fails when a path it checks has no delay; the binary encoder and the bin ^ (bin >> 1) encoder (``tests/faults/logic_gray_from_binary.patch``) are planted faults that must fail it
 
 Budget after the first cut
 --------------------------

@@ -19,12 +19,17 @@ export LIB_FILES = $(SLOW_LIB_FILES)
 export HOLD_SLACK_MARGIN = 0.05
 
 # floorplan
+# Ports are not buffered, because the buffer on each code output took 0.17 ns of the 1.5 ns
+# that code has after the register edge at the slow corner.
+export DONT_BUFFER_PORTS = 1
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.5
 
 # clock tree
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# The flow's own choice of buf_4 took 0.35 ns from clk_logic to the registers at the slow corner;
+# buf_16 at the root and the leaves takes 0.26 ns and leaves the code 80 ps inside its 1.5 ns.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
+	-sink_clustering_size 8 -root_buf sg13g2_buf_16 -buf_list sg13g2_buf_16
 
 # routing
 export MAKE_TRACKS = $(syn_dir)/make_tracks.tcl

@@ -1,17 +1,7 @@
 read_liberty build/syn/slow.lib
 read_verilog build/syn/jamb_tap_logic.v
 link_design jamb_tap_logic
-
-# clk_logic rises about 0.2 ns after clk_in, and q is valid 4.9 ns after clk_in when slow
-create_clock -name clk_logic -period 8.0 [get_ports clk_logic]
-set_input_delay 4.7 -clock clk_logic [get_ports {q[*]}]
-set_input_delay 0.0 -clock clk_logic [get_ports {target[*]}]
-set_false_path -from [get_ports rst_n]
-set_output_delay 0.0 -clock clk_logic [all_outputs]
-set_input_transition 0.1 [all_inputs]
-set_load 0.005 [all_outputs]
-set_timing_derate -late 1.05
-set_timing_derate -early 0.95
+read_sdc syn/jamb_tap_logic.sdc
 
 report_checks -path_delay max -group_path_count 1 -format full -digits 3
 set path [lindex [find_timing_paths -path_delay max -group_path_count 1] 0]

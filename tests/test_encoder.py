@@ -68,3 +68,12 @@ endmodule
     output = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
     codes = [int(line.split()[1]) for line in output.splitlines() if line.startswith("code ")]
     assert codes == [encode(q) for q in patterns]
+
+
+def test_each_tap_moves_one_gray_bit():
+    from encoder import gray_bits
+
+    for count in range(1, 128):
+        below = gray_bits([1] * count + [0] * (128 - count))
+        above = gray_bits([1] * (count + 1) + [0] * (127 - count))
+        assert below ^ above == count & -count

@@ -26,7 +26,7 @@ def test_deck_holds_the_rail_through_the_warm_up_then_ramps(tmp_path):
     (tmp_path / "build/rtl/jamb_tap_cosim.vvp").write_text("")
     deck = ramp.ramp_deck("* header\n", "cells.spice", tmp_path, 0.9, 1.0, 10, "ramp.txt")
     assert "pwl(0 0 0.2n 0.9000 9n 0.9000 89n 1.0000)" in deck
-    assert "tran 20p 91n uic" in deck and spice.SOLVER in deck
+    assert "tran 20p 92.5n uic" in deck and spice.SOLVER in deck
     assert "Vtarget5 target5 0 {vdd}" in deck and "Vtarget1 target1 0 0" in deck
 
 
@@ -38,7 +38,7 @@ def test_deck_needs_the_compiled_logic(tmp_path):
 def waves(codes, stop=None):
     """Clock edges at 1 + 8n ns, launch 0.2 ns and strobe 4.3 ns after each, a rail rising 1 mV a ns from
     9 ns, and the code of cycle n driven from 0.5 ns after edge n + 1."""
-    time = np.arange(0, (stop or 8e-9 * (len(codes) + 1) + 3e-9), 10e-12)
+    time = np.arange(0, (stop or 8e-9 * (len(codes) + 1) + 4.5e-9), 10e-12)
     phase = (time - 1e-9) % 8e-9
     cycle = np.floor((time - 1e-9) / 8e-9).astype(int)
     result = {"time": time,

@@ -14,7 +14,7 @@ DEAD = staircase_post.DEAD_CYCLES
 
 def synthetic(samples, flags=None, gaps=None, high=1.2):
     """Waves of a staircase run whose cycle n samples code samples[n], registered at edge n + 1."""
-    time = np.arange(0, EDGE0 + CYCLES * PERIOD + 2e-9, STEP)
+    time = np.arange(0, EDGE0 + CYCLES * PERIOD + 3.5e-9, STEP)
     phase = (time - EDGE0 + 0.05e-9) % PERIOD
     waves = {"time": time, "vdd": np.full_like(time, high)}
     waves["clk_in"] = np.where((time > EDGE0 - 0.05e-9) & (phase < 4e-9), high, 0.0)
@@ -121,3 +121,10 @@ def test_live_rail_in_the_dead_cycles_fails():
     waves["vmon"][waves["time"] < EDGE0 + 2 * PERIOD] = 1.0
     with pytest.raises(WaveError):
         staircase_post.figures(waves)
+
+
+def test_run_ending_before_the_last_read_fails():
+    waves = synthetic(GOOD)
+    keep = waves["time"] < waves["time"][-1] - 2e-9
+    with pytest.raises(WaveError):
+        staircase_post.figures({name: trace[keep] for name, trace in waves.items()})
