@@ -667,7 +667,7 @@ Average supply power over two cycles of the whole circuit at typical, vmon 1.00 
    * - charge from vmon a cycle (pC)
      - 1.99761
 
-The vmon rail of a regulator must hold the peak at the clear release with its own decoupling. The drawn line carries a 5.05/0.75 um MOS capacitor on vmon at every stage.
+With the Gray encoder's routed logic, its clock tree of buf_16 cells and unbuffered ports, the same testbench gives 1.502 mW in all, 1.254 mW from the core rail and 0.248 mW from vmon (clean-clone CI run of 2026-12-24 on commit 0222bf4). The vmon rail of a regulator must hold the peak at the clear release with its own decoupling. The drawn line carries a 5.05/0.75 um MOS capacitor on vmon at every stage.
 
 Logic
 -----
@@ -678,7 +678,7 @@ A boundary tap whose flip-flop decides late can settle close to the register edg
 
 In reset the code and the held target are both 0, so up and down are low. With the monitored rail dead every tap reads not reached, and the code reads 0 with up asserted for any target above 0.
 
-The logic goes through the kit's stock OpenROAD flow (``syn/flow.sh``, ``syn/config.mk``) with the slow and fast Liberty corners and a 5% derate, with q taken as arriving 4.7 ns after clk_logic. The SDC requires code within 1.5 ns and the flags within 2.5 ns of the rising edge at the clk_logic pin, including the clock tree. Synthesis would fold the Gray decode into a chain of six XOR gates, so each XOR of the decode is a kept cell, and the compare decodes the register on its own so that it loads no output net. The ports are not buffered and the clock tree is built of buf_16 cells, 0.26 ns from clk_logic to the registers at the slow corner. Outputs may change more than once before they settle, so a controller samples them on the next rising edge of clk_logic. Testbenches read them 3.0 ns after the rising edge of clk_in, about 2.8 ns after clk_logic.
+The logic goes through the kit's stock OpenROAD flow (``syn/flow.sh``, ``syn/config.mk``) with the slow and fast Liberty corners and a 5% derate, with q taken as arriving 4.7 ns after clk_logic. The figures below come from the clean-clone CI run of 2026-12-24 on commit 0222bf4. The SDC requires code within 1.5 ns and the flags within 2.5 ns of the rising edge at the clk_logic pin, including the clock tree. Synthesis would fold the Gray decode into a chain of six XOR gates, so each XOR of the decode is a kept cell, and the compare decodes the register on its own so that it loads no output net. The ports are not buffered and the clock tree is built of buf_16 cells, 0.26 ns from clk_logic to the registers at the slow corner. Outputs may change more than once before they settle, so a controller samples them on the next rising edge of clk_logic. Testbenches read them 3.0 ns after the rising edge of clk_in, about 2.8 ns after clk_logic.
 
 .. list-table::
    :header-rows: 1

@@ -150,7 +150,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - the static case (inputs 10 mV apart about vmon/2, held) does not decide in 3 ns at 0.80 V slow and cold, while in the circuit the boundary tap's inputs part within one stage delay; only one launch phase had been measured (346 ps)
      - minor as found; the sweep shows a timing fault
      - the static case stays listed; ``benches/boundary_sweep.py`` sweeps clk_in's falling edge in 1 ps steps across the boundary tap's crossing (tap 18) at the slow corner and 0.80 V, in rx, the extracted line, the strobe tree and that tap's flip-flop, and prints the longest decision and the margin from q settled to the next register edge
-     - ``make boundary-sweep`` (outside CI, 40.7 CPU-minutes with the 5 ps steps the case needs): the longest decision is 1882 ps and the margin 1.988 ns, under the 3.3 ns that the logic's timing assumes, so the row ``boundary_register_margin`` stands in ``signoff/pending``
+     - ``make boundary-sweep`` (outside CI, 40.7 CPU-minutes with the 5 ps steps the case needs): the longest decision is 1882 ps and the margin 1.988 ns, under the 3.3 ns that the binary encoder's timing assumed. The Gray encoder needs no such margin, since a late tap moves only its own Gray bit, and the ``late_tap`` testbench sweeps q[k] past the next register edge (findings 26 and 29), so no pending row stands for the margin
    * - 24
      - CI does not fit a 2-core machine
      - 190 to 240 CPU-minutes a run; pinned to 2 cores a clean-clone run took 99.5 minutes against CI's 120-minute limit

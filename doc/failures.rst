@@ -121,3 +121,13 @@ Clock edge moved too close to power-up
 --------------------------------------
 
 To save CPU time the launching clock edge of the command testbenches was moved from 2.0 to 1.0 ns after the rails start. At the slow corner the receiver and the line were not settled by then: the strobe-to-launch window came out 83 ps short, the transfer codes read 1 to 2 LSB low at slow, and at vmon 0.80 V the line needed about 1.5 ns from power-up to restore its taps, so a flip-flop started its first strobe with q high. The edge is back at 2.0 ns, because in the circuit every launch follows a whole low phase.
+
+Late boundary tap corrupted the binary code
+-------------------------------------------
+
+The boundary tap's flip-flop can decide up to about 2.2 ns after its strobe leaf at the slow corner and 0.80 V, so its q settles about 6.5 ns after the rising edge, close to the edge that registers the code. The binary encoder turned the filtered taps into a one-hot edge and seven OR trees. A tap that settled near the register edge moved several OR trees at once on paths of unequal delay, and the register could take a code far from both states of the tap. The late-tap testbench on the routed binary encoder (``make late-tap LATE_TAP_FLOW=...`` on a flow of the RTL and flow set-up of commit 6c4a9e0, run of 2026-12-24) registered 4231 wrong codes of 218592 reads at the slow Liberty, worst 63 LSB off, and 1702 at the fast Liberty, worst 94 LSB off. Every one came at the first edge after a flip between 6.12 and 7.38 ns (slow) or 7.24 and 7.74 ns (fast) after the launching edge. With taps 1 to 63 passed and q[64] rising 6.72 ns after the edge the register took 127, and with taps 1 to 111 passed and q[112] falling 7.58 ns after the edge at the fast Liberty it took 17. The encoder is now a thermometer-to-Gray encoder in which every tap feeds exactly one Gray bit, with the decode and the compare after the register, and the same testbench reads no wrong code at either corner.
+
+Gray decode too slow for the output timing
+------------------------------------------
+
+With the decode after the register the code must settle within 1.5 ns of the clock edge at the slow Liberty with 5% derate. The first routed Gray logic missed it by 0.451 ns, because synthesis folded the prefix XOR of the decode into a chain of six gates. Written as balanced trees with the inner nets kept, it missed by 0.19 ns, since synthesis still shared gates between the output nets and the compare and the flow put a 0.17 ns buffer on every output port. Each XOR of the decode is now a cell of its own that synthesis keeps, the compare decodes the register separately, the ports are not buffered, and the clock tree is built of buf_16 cells, which take 0.26 ns from clk_logic to the registers at the slow corner where the flow's own buf_4 tree took 0.35 ns. The code now settles 1.417 ns after the edge and the flags 2.294 ns, and the worst setup slack is 0.083 ns.

@@ -23,33 +23,35 @@ The core is 467.4 um by 44.0 um (20580 um², `make core-plot`), of which the lin
 
 ## Results
 
-The rows of `signoff/jamb_tap.toml` are judged on the whole circuit with the drawn line's and the drawn strobe tree's capacitance-only extractions in place of their schematics. rx, the flip-flop bank and the logic are schematics and RTL. The figures come from the clean-clone CI run of 2026-12-23 on commit fc67c90 (`.ci/run`), beside those of the clean-clone CI run of 2026-12-23 on commit b73dec7, in which only the line was drawn and the flip-flop had no reset-side bleed. The reference manual is `doc/datasheet.rst`.
+The rows of `signoff/jamb_tap.toml` are judged on the whole circuit with the drawn line's and the drawn strobe tree's capacitance-only extractions in place of their schematics. rx and the flip-flop bank are schematics, and the logic is its RTL in the whole-circuit testbenches and its routed netlist in the power and late-tap testbenches. The figures come from the clean-clone CI run of 2026-12-24 on commit 0222bf4 (`.ci/run`), with the Gray encoder, beside those of the clean-clone CI run of 2026-12-23 on commit fc67c90, with the binary encoder it replaced. The reference manual is `doc/datasheet.rst`.
 
-| Row | Limit | Line and tree extracted: typical | slow | fast | Line only: typical | slow | fast | Testbench |
+| Row | Limit | Gray encoder: typical | slow | fast | Binary encoder: typical | slow | fast | Testbench |
 |---|---|---|---|---|---|---|---|---|
 | staircase_monotonic (reversed pairs) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | staircase |
-| step_width (widest step, 0.85 to 1.20 V) | 30 mV max | 7.667 mV | 8.527 mV | 6.762 mV | 7.468 mV | 8.234 mV | 6.680 mV | transfer |
+| step_width (widest step, 0.85 to 1.20 V) | 30 mV max | 7.667 mV | 8.527 mV | 6.762 mV | 7.667 mV | 8.527 mV | 6.762 mV | transfer |
 | slow_separation at 1.00 V, 27 C | 4 LSB min | 14 LSB | | | 14 LSB | | | separation |
-| fast_separation at 1.00 V, 27 C | 4 LSB min | 18 LSB | | | 19 LSB | | | separation |
+| fast_separation at 1.00 V, 27 C | 4 LSB min | 18 LSB | | | 18 LSB | | | separation |
 | droop_latency (rising edges) | 2 max | 1 | 1 | 1 | 1 | 1 | 1 | staircase |
 | mismatch_span, 20 seeds at 1.00 V | 3 LSB max | 1 LSB | | | 1 LSB | | | mismatch |
-| power, both rails with the routed logic | 3 mW max | 1.373 mW | | | 1.28 mW | | | power |
-| model_agreement (model against whole-core cycles at the five staircase levels) | 2 LSB max | 0 LSB | 1 LSB | 1 LSB | 0 LSB | 1 LSB | 0 LSB | model |
-| midscale_typical (code at 1.00 V) | 48 to 80 | 59 | | | 60 | | | staircase |
+| power, both rails with the routed logic | 3 mW max | 1.502 mW | | | 1.373 mW | | | power |
+| model_agreement (model against whole-core cycles at the five staircase levels) | 2 LSB max | 0 LSB | 1 LSB | 1 LSB | 0 LSB | 1 LSB | 1 LSB | model |
+| midscale_typical (code at 1.00 V) | 48 to 80 | 59 | | | 59 | | | staircase |
 | flag_every_corner (wrong flags) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | staircase |
 | logic_bench (failed checks) | 0 | 0 | | | 0 | | | logic_bench |
 | logic_reset (unknown outputs) | 0 | 0 | | | 0 | | | logic_reset |
-| logic_setup_slack, slow and fast Liberty, 5% derate | 0 ns min | 0.370 ns | | | 0.370 ns | | | logic_flow |
-| logic_hold_slack, slow and fast Liberty, 5% derate | 0 ns min | 0.075 ns | | | 0.075 ns | | | logic_flow |
+| logic_setup_slack, slow and fast Liberty, 5% derate | 0 ns min | 0.083 ns | | | 0.370 ns | | | logic_flow |
+| logic_hold_slack, slow and fast Liberty, 5% derate | 0 ns min | 0.162 ns | | | 0.075 ns | | | logic_flow |
 | logic_route (detailed-route violations) | 0 | 0 | | | 0 | | | logic_flow |
-| fine_step_model (stretch, widest step below 1.00 V, model) | 10 mV max | 7.714 mV | | | 7.688 mV | | | model |
-| dead_rail (cycles at vmon 0 V after reset not reading 0 with up) | 0 | 0 | 0 | 0 | | | | staircase |
-| stage_uniformity (`signoff/line.toml`, widest stage above the mean) | 10% max | 1.147% | 1.497% | 2.059% | 1.175% | 1.435% | 2.189% | line_delay |
-| leaf_skew (`signoff/strobe.toml`, extracted tree on the bank's schematic) | 10 ps max | 0.921 ps | 1.380 ps | 0.610 ps | | | | leaf_skew |
+| fine_step_model (stretch, widest step below 1.00 V, model) | 10 mV max | 7.714 mV | | | 7.714 mV | | | model |
+| dead_rail (cycles at vmon 0 V after reset not reading 0 with up) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | staircase |
+| late_tap_codes (codes more than 1 LSB from both end states, slow and fast Liberty) | 0 | 0 | | | 5933 | | | late_tap |
+| late_tap_flags (reads whose flags disagree with the code and the held target) | 0 | 0 | | | 21692 | | | late_tap |
+| stage_uniformity (`signoff/line.toml`, widest stage above the mean) | 10% max | 1.147% | 1.497% | 2.059% | 1.147% | 1.497% | 2.059% | line_delay |
+| leaf_skew (`signoff/strobe.toml`, extracted tree on the bank's schematic) | 10 ps max | 0.921 ps | 1.380 ps | 0.610 ps | 0.921 ps | 1.380 ps | 0.610 ps | leaf_skew |
 
-The power row now averages the first whole cycle after reset, which includes the logic's first registered code, where it averaged two cycles before. The line-only stage_uniformity figures were taken with the whole idle bank on every tap, the new ones with the tap loads described below.
+The binary encoder's late-tap figures come from the late-tap testbench run outside CI on a flow of that encoder's RTL and flow set-up (run of 2026-12-24, `doc/failures.rst`), since that testbench did not exist at the time. Both setup slacks are read at the slow Liberty, where the Gray encoder's limit is now the code's 1.5 ns after the register edge rather than q's arrival. Power rose by 0.129 mW on the core rail with the new routed logic, mostly in its clock tree of buf_16 cells.
 
-Codes of the staircase, one cycle each, registered by the logic in d_cosim (same CI run). The two cycles with vmon at 0 V after reset read 0 with up asserted at every corner.
+Codes of the staircase, one cycle each, registered by the logic in d_cosim and read 3.0 ns after each rising edge of clk_in (same CI run, identical to the run on fc67c90). The two cycles with vmon at 0 V after reset read 0 with up asserted at every corner.
 
 | Rail (V) | 0 | 0 | 0.80 | 0.85 | 0.95 | 1.05 | 1.20 | 1.05 | 1.05, droop | 1.00 | 1.00 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -57,26 +59,31 @@ Codes of the staircase, one cycle each, registered by the logic in d_cosim (same
 | slow | 0 | 0 | 19 | 24 | 37 | 51 | 72 | 51 | 44 | 44 | 44 |
 | fast | 0 | 0 | 49 | 57 | 72 | 88 | 114 | 88 | 81 | 80 | 80 |
 
-The staircase now runs on the same numerics as the other whole-circuit testbenches, so its codes equal the whole-core cycles', where the line-only run read 1 to 2 LSB higher near the top of the range. On the extracted tree the leaves lie within 0.93 ps of each other at typical (the transfer testbench's whole-core cycle), and they rise about 50 ps sooner after the launch than on the schematic tree with its estimated wire loads (window 3.969 ns against 4.022 ns), which lowers the codes by about 1 LSB.
+On the extracted tree the leaves lie within 0.93 ps of each other at typical (the transfer testbench's whole-core cycle), and they rise about 50 ps sooner after the launch than on the schematic tree with its estimated wire loads (window 3.969 ns against 4.022 ns), which lowers the codes by about 1 LSB.
 
-Three planted faults are caught in the same run: flip-flop inputs wired crossed (`tests/faults/saff_inputs_crossed.patch`) and the strobe root's second inverter gated from the wrong phase (`tests/faults/strobe_root_phase.patch`) fail slow_separation, and a majority term dropped from the bubble filter (`tests/faults/logic_majority_term_dropped.patch`) fails logic_bench. A via left out of the line's unit (`tests/faults/line_i_via_missing.patch`) fails the line's LVS in `signoff/line.toml`.
+Five planted faults are caught in the same run: flip-flop inputs wired crossed (`tests/faults/saff_inputs_crossed.patch`) and the strobe root's second inverter gated from the wrong phase (`tests/faults/strobe_root_phase.patch`) fail slow_separation, a majority term dropped from the bubble filter (`tests/faults/logic_majority_term_dropped.patch`) fails logic_bench with 11241 failed checks, and the binary encoder (`tests/faults/logic_binary_encoder.patch`) and a Gray code formed from it as bin ^ (bin >> 1) (`tests/faults/logic_gray_from_binary.patch`) fail late_tap_codes with 5271 and 5719 wrong codes, while both pass logic_bench. A via left out of the line's unit (`tests/faults/line_i_via_missing.patch`) fails the line's LVS in `signoff/line.toml`.
+
+### A late boundary tap
+
+At the slow corner and vmon 0.80 V the boundary tap's flip-flop can decide long after its strobe leaf. `make boundary-sweep` (outside CI, run of 2026-12-23) swept the launch in 1 ps steps across tap 18 and found the flip-flop deciding up to 1882 ps after its leaf, with q settled 1.988 ns before the next register edge, and a hand run of one step decided 2171 ps after its leaf, q settled 1.474 ns before the edge, about 6.5 ns after the rising edge of clk_in. The late-tap testbench (`late_tap`, in CI) simulates the routed logic in Icarus with the flow's delays at the slow and fast Liberty. For every k from 1 to 127 and both directions, with taps 1 to k-1 passed, q[k] flips at times from 4.70 to 9.00 ns after the rising edge of clk_logic in 20 ps steps, which covers that settle time and runs past the next register edge, and taps k and k+1 are swept together the same way. In the same CI run it read 437184 codes without a wrong one: a single late tap registered k-1 or k, two adjacent late taps a code at most 1 LSB from both end states, and up and down always agreed with the code read. OpenSTA gives 1.417 ns from clk_logic to the code and 2.294 ns to the flags at the slow Liberty with 5% derate, and the testbench saw the last change 1.337 and 2.172 ns after the edge. Its CPU time is 22 s.
 
 ### CPU time
 
-The whole CI run on commit 9c42cd6 (same row figures as the run on fc67c90 above) took 30.6 min of wall time and 177.2 CPU-minutes (user and system, children included, as `.ci/run` prints them) on this machine's eight cores, over the 150 CPU-minutes that CI allows. Each command testbench prints the CPU time of its own simulations (`ngspice_cpu_min`); the plain decks, each one ngspice run, are given by their wall time under the same load.
+The clean-clone CI run on commit 0222bf4 took 21.7 min of wall time and 118.3 CPU-minutes (user and system, children included, as `.ci/run` prints them) on this machine's eight cores, within the 150 CPU-minutes that CI allows. Each command testbench prints the CPU time of its own simulations (`ngspice_cpu_min`, for late_tap `cpu_s`). The plain decks (staircase, power, leaf_skew, line_delay) print none, and the table gives their wall time in the run on commit 9c42cd6.
 
 | Testbench | Typical | Slow | Fast |
 |---|---|---|---|
-| staircase (deck, wall) | 25.0 min | 24.4 min | 25.4 min |
-| model | 16.9 min | 12.5 min | 13.2 min |
-| transfer | 9.8 min | 9.6 min | 10.1 min |
-| mismatch | 12.6 min | | |
-| power (deck, wall) | 12.6 min | | |
-| separation | 4.7 min | | |
-| leaf_skew (`signoff/strobe.toml`, deck, wall) | 5.4 min | 5.7 min | 5.2 min |
-| line_delay (`signoff/line.toml`) | 1.1 min | 1.1 min | 1.0 min |
+| model | 10.13 min | 7.43 min | 7.95 min |
+| transfer | 6.18 min | 6.04 min | 6.25 min |
+| mismatch | 7.79 min | | |
+| separation | 3.32 min | | |
+| late_tap (both Liberty corners, run once for each corner that its rows name) | 0.37 min | 0.37 min | 0.37 min |
+| staircase (deck, wall, run on 9c42cd6) | 25.0 min | 24.4 min | 25.4 min |
+| power (deck, wall, run on 9c42cd6) | 12.6 min | | |
+| leaf_skew (`signoff/strobe.toml`, deck, wall, run on 9c42cd6) | 5.4 min | 5.7 min | 5.2 min |
+| line_delay (`signoff/line.toml`, run on 9c42cd6) | 1.1 min | 1.1 min | 1.0 min |
 
-The same simulations take 20 to 40% less CPU time when run alone (transfer 8.4 min, the staircase about 15 min and the model 13 min at typical), because the run starts up to about 17 simulations at once on eight cores. Clean-clone runs of the same testbenches gave 153.8, 189.4 and 177.2 CPU-minutes. The run stands in the pending list as ci_cpu_minutes.
+Each planted encoder fault reruns the flow (about 2.3 CPU-minutes) before its late-tap run. Earlier clean-clone runs gave 153.8, 189.4, 177.2 and 122.1 CPU-minutes. The simulations take 20 to 40% more CPU time when the run starts more of them than the machine has cores, and the configurations that `make check` runs side by side still start their simulations without a share of the cores each.
 
 These cuts were made. With an XSPICE device in the deck ngspice lowers its truncation-error tolerance from 7 to 1, which had cost the staircase half its time; `xtrtol=7` keeps the other decks' setting. Launches load each tap with only the flip-flop devices that touch it (`benches/tap_load.spice`: the input pair, the tail, the bleed and the inner precharge devices, biased as in the idle bank), which gives the whole idle bank's stage delay within 0.002% on the mean and 0.028% on the widest stage (`make tap-load-check`, typical, on the schematic bank, 2026-12-23). The power testbench simulates one cycle after reset instead of two, the logic_flow testbench reads the build's own flow run instead of routing the logic a second time, and the leaf-skew testbench measures a second strobe 3.5 ns after the first. A launch edge 1 ns after power-up was tried and reverted (`doc/failures.rst`).
 
@@ -89,9 +96,7 @@ These cuts were made. With an XSPICE device in the deck ngspice lowers its trunc
 | drawn_bank | the bank's drawing has every cell DRC-clean alone and against the line, but 7 of each flip-flop's devices are not drawn yet, so its LVS fails and every testbench simulates the bank's schematic |
 | bank_decision | the bank's own row, a passed tap decided within 300 ps of its strobe at vmon 0.80 V, reads 311 ps at slow on the schematic (192 ps typical, 133 ps fast) |
 | strobe:spec:leaf_skew | met on the bank's schematic only, until the bank is drawn |
-| boundary_register_margin | with the launch swept in 1 ps steps across the boundary tap at slow and 0.80 V, q settles 1.988 ns before the next register edge, against the 3.3 ns that the logic's timing assumes (`make boundary-sweep`, outside CI, 40.7 CPU-minutes) |
 | crossing_saff_static_boundary | the flip-flop's static boundary case at the slow crossings, with three recorded attempts |
-| ci_cpu_minutes | the clean-clone CI run takes 177.2 CPU-minutes against 150 |
 
 Run records outside CI (crossings of the specification's ranges, stage-delay tables, droop phases) are in `doc/runs.md`.
 
@@ -102,8 +107,8 @@ Run records outside CI (crossings of the specification's ranges, stage-delay tab
 | clk_in | input | vdd | 125 MHz clock, 50% duty |
 | rst_n | input | vdd | asynchronous reset of the logic, active low |
 | target[6:0] | input | vdd | static target code |
-| code[6:0] | output | vdd | registered code, 0 to 127, saturating |
-| up, down | output | vdd | up while code < target, down while code > target, neither for hold |
+| code[6:0] | output | vdd | code, 0 to 127, saturating, decoded from a Gray register and settled 1.5 ns after the rising edge of clk_logic |
+| up, down | output | vdd | up while code < target, down while code > target, neither for hold, against the target registered on the same edge; settled 2.5 ns after the rising edge of clk_logic |
 | vmon | supply | 0.80 to 1.20 V | monitored rail, feeds the line only |
 | vdd | supply | 1.08 to 1.32 V | core rail, feeds rx, strobe, saff_bank and the logic |
 | vss | ground | | common |
@@ -116,7 +121,7 @@ Run records outside CI (crossings of the specification's ranges, stage-delay tab
 | line | `ip/line.spice`, `layout/line.py` | vmon | 128 stages of an inverter (2.0 um NMOS) and a NOR2 whose clear PMOS (6 um) sits at the rail end above the data PMOS (3 um), each with a MOS capacitor on vmon; stage 128 is a dummy with the same load. Drawn as two rows of 64 units |
 | strobe | `ip/strobe.spice`, `layout/strobe.py` | vdd | a trunk driver, 2 row drivers, 16 group drivers and 128 leaf drivers, each on a binary wire tree split at every branch's midpoint, skewed toward the rising leaf edge. Drawn over the bank on Metal3 and Metal4, with the drivers in a band beyond each row of flip-flops |
 | saff_bank | `ip/saff_bank.spice`, `layout/saff_bank.py` | vdd | 127 StrongARM sense amplifiers with 0.5 um NMOS inputs and a dummy for leaf 128, buffered into an SR latch with a keeper that holds q through precharge. A long NMOS bleeds the reset side while the strobe is high, so inputs with no difference read not passed. Drawing not complete |
-| logic | `rtl/jamb_tap_logic.sv` | vdd | majority-of-three filter, one-hot edge, seven 64-input OR trees, compare with the target, one register stage on the rising edge |
+| logic | `rtl/jamb_tap_logic.sv` | vdd | majority-of-three filter, thermometer-to-Gray encoder in which every tap feeds one Gray bit, Gray and target registers on the rising edge, Gray-to-binary decode and compare after the register |
 
 `ip/jamb_tap_core.spice` wires the four analog blocks. Device sizes and their reasons are given beside the devices.
 
@@ -133,7 +138,7 @@ Two commands do all set-up and work on a fresh machine with the tools below:
 
 The project needs ngspice 45 with d_cosim and Icarus's `ivlng`, Icarus Verilog, Yosys with `read_slang`, OpenSTA, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, gdstk, Matplotlib and pytest, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While any row stands in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
-Other targets: `make flow` takes the logic through the OpenROAD flow into `build/flow` (part of `make check`), `make model` runs the model testbench at one corner (`MODEL_CORNER=slow`), `make logic-bench` and `make logic-reset` run the logic's testbenches in Icarus, `make plots` draws the datasheet's plots from the last `signoff run`, `make ramp` runs the continuous ramp and `make duty-cycle` the duty-cycle runs of the datasheet, `make layout` draws the line and the strobe tree into `build/layout/`, `make build/layout/saff_bank.gds` the bank's incomplete drawing, `make layout-plot` and `make core-plot` draw the pictures, `make sta` times the bare Yosys netlist, `make stage-table` prints the stage delay against vmon, `make crossings` runs the block testbenches at the crossings of the specification's ranges (about 55 minutes on eight cores), `make droop-phases` runs the staircase at the slow corner with the droop at three phases of the cycle, `make gap-crossings` runs it with vmon 1.20 V over a 1.08 V core rail, `make boundary-sweep` sweeps the boundary tap's launch at slow and 0.80 V, and `make tap-load-check` compares the launches' tap loads with the whole idle bank. These runs are outside CI, and `signoff/extra/saff_bank.toml` is the bank's own configuration until its drawing is complete.
+Other targets: `make flow` takes the logic through the OpenROAD flow into `build/flow` (part of `make check`), `make model` runs the model testbench at one corner (`MODEL_CORNER=slow`), `make logic-bench` and `make logic-reset` run the logic's testbenches in Icarus, `make plots` draws the datasheet's plots from the last `signoff run`, `make ramp` runs the continuous ramp and `make duty-cycle` the duty-cycle runs of the datasheet, `make layout` draws the line and the strobe tree into `build/layout/`, `make build/layout/saff_bank.gds` the bank's incomplete drawing, `make layout-plot` and `make core-plot` draw the pictures, `make sta` times the bare Yosys netlist, `make stage-table` prints the stage delay against vmon, `make crossings` runs the block testbenches at the crossings of the specification's ranges (about 55 minutes on eight cores), `make droop-phases` runs the staircase at the slow corner with the droop at three phases of the cycle, `make gap-crossings` runs it with vmon 1.20 V over a 1.08 V core rail, `make boundary-sweep` sweeps the boundary tap's launch at slow and 0.80 V, and `make tap-load-check` compares the launches' tap loads with the whole idle bank. These runs are outside CI, and `signoff/extra/saff_bank.toml` is the bank's own configuration until its drawing is complete. `make late-tap` runs sign-off's late-tap testbench on its own, or on another flow folder with `LATE_TAP_FLOW=`.
 
 ## Status
 
@@ -141,7 +146,7 @@ Other targets: `make flow` takes the logic through the OpenROAD flow into `build
 |---|---|
 | schematic | all four analog blocks, on sg13_lv transistors |
 | simulation | every binding row that has a testbench, at typical, slow and fast, with the line and the strobe tree extracted |
-| logic | RTL in the staircase through d_cosim; self-checking testbench and reset test in Icarus; routed by the stock OpenROAD flow, whose netlist the power testbench simulates as kit cells |
+| logic | RTL in the staircase through d_cosim; self-checking testbench and reset test in Icarus; routed by the stock OpenROAD flow, whose netlist the power testbench simulates as kit cells and the late-tap testbench simulates in Icarus with the flow's delays |
 | model | `model/`, fitted at each corner by the model testbench and compared with the whole core |
 | layout | the line and the strobe tree, drawn by script; the flip-flop bank drawn in part; rx not drawn |
 | DRC, LVS, extraction | the line and the strobe tree: zero DRC errors, LVS match, capacitance-only extraction in every testbench. The bank: zero DRC errors alone and against the line, LVS not matched |
