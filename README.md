@@ -77,7 +77,7 @@ The clean-clone CI run on commit 0222bf4 took 21.7 min of wall time and 118.3 CP
 | transfer | 6.18 min | 6.04 min | 6.25 min |
 | mismatch | 7.79 min | | |
 | separation | 3.32 min | | |
-| late_tap (both Liberty corners, run once for each corner that its rows name) | 0.37 min | 0.37 min | 0.37 min |
+| late_tap (both Liberty corners in one run; the run on 0222bf4 repeated it at each of the three corners) | 0.37 min | | |
 | staircase (deck, wall, run on 9c42cd6) | 25.0 min | 24.4 min | 25.4 min |
 | power (deck, wall, run on 9c42cd6) | 12.6 min | | |
 | leaf_skew (`signoff/strobe.toml`, deck, wall, run on 9c42cd6) | 5.4 min | 5.7 min | 5.2 min |
