@@ -100,18 +100,18 @@ core-plot: layout layout/core_plot.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core_plot.py -rd gds="$(CORE_GDS)" -rd out=doc/core_layout.png
 
 # main job: the staircase at typical, printing the code of every cycle
-staircase: deps rtl
+staircase: deps rtl layout
 	signoff sim $(CONFIG) staircase --corner typical
 
-stage-table:
+stage-table: deps layout
 	signoff sim $(CONFIG) stage --corner typical --at vmon=0.80,0.85,0.90,0.95,1.00,1.05,1.10,1.15,1.20
 
 # runs outside CI: the droop at three phases of the cycle at the slow corner, and the strobe-to-clear
 # gap with vmon 1.20 V over a 1.08 V core rail at typical process
-droop-phases: rtl
+droop-phases: deps rtl layout
 	signoff sim $(CONFIG) staircase --corner slow --at droop_at=0.55e-9,2.0e-9,7.8e-9
 
-gap-crossings: rtl
+gap-crossings: deps rtl layout
 	signoff sim $(CONFIG) staircase --corner typical --at vdd=1.08
 
 # tests, then the whole sign-off

@@ -131,7 +131,7 @@ Two commands do all set-up and work on a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make staircase` | the main job: installs the Python packages, builds the logic for ngspice's d_cosim and runs the whole circuit at typical through the nine-cycle staircase of the rail, printing the code of every cycle |
+| `make staircase` | the main job: installs the Python packages, builds the logic for ngspice's d_cosim, draws the line and the strobe tree whose extractions it simulates, and runs the whole circuit at typical through the nine-cycle staircase of the rail, printing the code of every cycle |
 | `make check` | installs the Python packages of `requirements.txt`, builds everything (the drawn line and strobe tree too), runs the tests and `signoff run` on every configuration in `signoff/` side by side, and prints `signoff/pending` |
 
 `.ci/run` installs what CI needs (apt and pip) and calls `make check`.
