@@ -83,7 +83,7 @@ The clean-clone CI run on commit 0222bf4 took 21.7 min of wall time and 118.3 CP
 | leaf_skew (`signoff/strobe.toml`, deck, wall, run on 9c42cd6) | 5.4 min | 5.7 min | 5.2 min |
 | line_delay (`signoff/line.toml`, run on 9c42cd6) | 1.1 min | 1.1 min | 1.0 min |
 
-Each planted encoder fault reruns the flow (about 2.3 CPU-minutes) before its late-tap run. Earlier clean-clone runs gave 153.8, 189.4, 177.2 and 122.1 CPU-minutes. The simulations take 20 to 40% more CPU time when the run starts more of them than the machine has cores, and the configurations that `make check` runs side by side still start their simulations without a share of the cores each.
+A second clean-clone CI run, on commit 06721a9 with the late-tap rows judged at one corner, took 23.1 min of wall time and 127.2 CPU-minutes while a `make staircase` ran beside it in a fresh clone, with the same row figures. Each planted encoder fault reruns the flow (about 2.3 CPU-minutes) before its late-tap run. Earlier clean-clone runs gave 153.8, 189.4, 177.2 and 122.1 CPU-minutes. The simulations take 20 to 40% more CPU time when the run starts more of them than the machine has cores, and the configurations that `make check` runs side by side still start their simulations without a share of the cores each.
 
 These cuts were made. With an XSPICE device in the deck ngspice lowers its truncation-error tolerance from 7 to 1, which had cost the staircase half its time; `xtrtol=7` keeps the other decks' setting. Launches load each tap with only the flip-flop devices that touch it (`benches/tap_load.spice`: the input pair, the tail, the bleed and the inner precharge devices, biased as in the idle bank), which gives the whole idle bank's stage delay within 0.002% on the mean and 0.028% on the widest stage (`make tap-load-check`, typical, on the schematic bank, 2026-12-23). The power testbench simulates one cycle after reset instead of two, the logic_flow testbench reads the build's own flow run instead of routing the logic a second time, and the leaf-skew testbench measures a second strobe 3.5 ns after the first. A launch edge 1 ns after power-up was tried and reverted (`doc/failures.rst`).
 
