@@ -76,9 +76,9 @@ LATE_TAP_FLOW ?= build/flow
 late-tap: $(GATESIM_MODELS) $(LATE_TAP_FLOW)/figures.txt
 	$(PYTHON) benches/late_tap.py $(LATE_TAP_FLOW) --out build/late_tap
 
-# the line's layout, drawn by script
-.PHONY: layout layout-plot
-layout: build/layout/line.gds build/layout/strobe.gds
+# the drawn blocks, each from its script
+.PHONY: layout layout-plot antenna
+layout: build/layout/line.gds build/layout/strobe.gds build/layout/saff_bank.gds build/layout/saff.gds
 
 build/layout/line.gds: layout/line.py layout/shapes.py build/.deps
 	$(PYTHON) layout/line.py $@
@@ -86,9 +86,15 @@ build/layout/line.gds: layout/line.py layout/shapes.py build/.deps
 build/layout/strobe.gds: layout/strobe.py layout/shapes.py build/.deps
 	$(PYTHON) layout/strobe.py $@
 
-# the bank's drawing is not complete, so it is built only on demand (signoff/extra/saff_bank.toml)
-build/layout/saff_bank.gds: layout/saff_bank.py layout/shapes.py build/.deps
-	$(PYTHON) layout/saff_bank.py $@
+# the flip-flop bank and the flip-flop alone come from one run of the script (signoff/saff_bank.toml)
+build/layout/saff_bank.gds build/layout/saff.gds &: layout/saff_bank.py layout/shapes.py build/.deps
+	$(PYTHON) layout/saff_bank.py build/layout/saff_bank.gds build/layout/saff.gds
+
+# the kit's antenna deck on every drawn block, one thread each
+ANTENNA_GDS := build/layout/line.gds build/layout/strobe.gds build/layout/saff_bank.gds
+
+antenna: $(ANTENNA_GDS) layout/antenna.py
+	$(PYTHON) layout/antenna.py build/antenna $(ANTENNA_GDS)
 
 # pictures of the drawn line and of the drawn core for the README, outside CI
 layout-plot: build/layout/line.gds layout/plot.py
@@ -115,19 +121,30 @@ gap-crossings: deps rtl layout
 	signoff sim $(CONFIG) staircase --corner typical --at vdd=1.08
 
 # tests, then the whole sign-off
-check: test signoff
+check: test antenna signoff
 
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# The main configuration runs beside the others, which follow one another, and the two lanes share
+# the cores by -j, because oversubscribed simulations each take 20 to 40% more CPU time. Below four
+# cores every configuration runs alone with all of them.
+CORES ?= $(shell nproc)
+MAIN_CONFIG := signoff/jamb_tap.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+
 signoff: all layout
 	@status=0; \
 	mkdir -p build/logs; \
-	for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		( signoff run $$config > build/logs/signoff_$$name.log 2>&1; echo $$? > build/logs/signoff_$$name.rc ) & \
-	done; \
-	wait; \
+	side=$$(( $(CORES) / 4 )); \
+	run() { name=$$(basename $$1 .toml); signoff run -j $$2 $$1 > build/logs/signoff_$$name.log 2>&1; echo $$? > build/logs/signoff_$$name.rc; }; \
+	if [ $$side -gt 0 ]; then \
+		run $(MAIN_CONFIG) $$(( $(CORES) - side )) & \
+		( for config in $(SIDE_CONFIGS); do run $$config $$side; done ) & \
+		wait; \
+	else \
+		for config in $(SIDE_CONFIGS) $(MAIN_CONFIG); do run $$config $(CORES); done; \
+	fi; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		cat build/logs/signoff_$$name.log; \

@@ -43,7 +43,6 @@ MAX_STEP = "5p"
 SETTLE_BAND = 0.1
 
 ROOT = Path(__file__).resolve().parents[1]
-TAP_LOAD = ROOT / "benches/tap_load.spice"
 
 Step = namedtuple("Step", "shift passed decision settle")
 
@@ -61,7 +60,7 @@ def sweep_deck(header_text, netlist, tap, high_phase, probes, stop, output):
         header_text,
         f".include {netlist}",
         f".include {spice.STDCELLS}",
-        f".include {TAP_LOAD}",
+        *spice.tap_load_subcircuit(netlist),
         spice.SOLVER,
         "* rails ramp up from zero, so the run starts from power-up and needs no operating point",
         "Vdd vdd_core 0 pwl(0 0 0.2n {vdd})",

@@ -76,7 +76,6 @@ Cline_f_i i_f 0 6f
 Vsense n_b_line n_b 0
 
 * flip-flops under test
-.include $ROOT/ip/saff_bank.spice
 Xff_a n_a i_a strobe_a q_a vdd_ff 0 saff
 Xff_b n_b i_b strobe_b q_b vdd_ff 0 saff
 Xff_c n_c i_c strobe_c q_c vdd_ff 0 saff

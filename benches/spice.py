@@ -210,13 +210,46 @@ STEP = "20p"
 TAP_LOAD = Path(__file__).resolve().parent / "tap_load.spice"
 
 
-def tap_loads(kind):
+# nodes of the tap-load subcircuit; every other node of the idle flip-flop is static during a launch
+TAP_LOAD_NODES = {"inp", "inn", "inner_set", "inner_reset", "tail", "vdd", "vss"}
+
+
+def extracted_tap_capacitors(netlist):
+    """Capacitors on inp and inn in the flip-flop subcircuit of the netlist, the other plate moved to vss where
+    the tap-load subcircuit has no such node; none for a schematic flip-flop."""
+    lines, inside = [], False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "saff"]:
+            inside = True
+        elif inside and words[:1] and words[0].lower().startswith(".ends"):
+            break
+        elif inside and len(words) == 4 and words[0][0] in "Cc" and {"inp", "inn"} & set(words[1:3]):
+            plates = [node if node in TAP_LOAD_NODES else "vss" for node in words[1:3]]
+            if plates[0] != plates[1]:
+                lines.append(f"{words[0]} {plates[0]} {plates[1]} {words[3]}")
+    return lines
+
+
+def tap_load_subcircuit(netlist):
+    """The devices of one idle flip-flop that touch its taps, with the wiring that its extraction puts on them.
+
+    With that wiring the devices drop the kit's pre-layout allowance, as the extracted devices do, which would
+    otherwise count the overlap capacitance twice."""
+    text = TAP_LOAD.read_text().rstrip().splitlines()
+    end = text.index(".ends saff_tap_load")
+    wiring = extracted_tap_capacitors(netlist)
+    devices = [line + " pre_layout=0" if wiring and line.startswith("X") else line for line in text[:end]]
+    return devices + wiring + text[end:]
+
+
+def tap_loads(kind, netlist):
     """Deck lines that load every tap: the idle flip-flop bank, or only the devices of each flip-flop that touch its taps."""
     if kind == "bank":
         return [instance("bank", names("i") + names("n") + ["strobe_idle"] * (TAPS + 1) + names("q") + ["vdd_core", "0"],
                          "saff_bank")]
     if kind == "taps":
-        return [f".include {TAP_LOAD}"] + [f"Xtap{k} n{k} i{k} vdd_core 0 saff_tap_load" for k in range(1, TAPS + 1)]
+        return tap_load_subcircuit(netlist) + [f"Xtap{k} n{k} i{k} vdd_core 0 saff_tap_load" for k in range(1, TAPS + 1)]
     raise SpiceError(f"unknown tap load {kind!r}")
 
 
@@ -242,7 +275,7 @@ def launch_deck(header_text, netlist, probes, high_phase, stop, loads="taps"):
         "Xroot_load root_b strobe_root vdd_core 0 sg13g2_inv_4",
         "Xlogic_load logic_b clk_logic vdd_core 0 sg13g2_inv_4",
         instance("line", ["launch", "clear"] + names("i") + names("n") + ["vmon_rail", "0"], "line"),
-        *tap_loads(loads),
+        *tap_loads(loads, netlist),
         ".control",
         f"save {saved}",
         f"tran {STEP} {stop:.4g} uic",
@@ -259,7 +292,7 @@ def cycle_deck(header_text, netlist, root, probes, stop, duty=0.5):
     if not 0.1 <= duty <= 0.9:
         raise SpiceError(f"clock duty cycle {duty} is outside 0.1 to 0.9")
     width = duty * 8e-9 - 0.1e-9
-    saved = " ".join(probe(name, "" if name.startswith("q") else "xcore.") for name in probes)
+    saved = " ".join(probe(name, "" if name.startswith("q") or name == "clk_logic" else "xcore.") for name in probes)
     loads = [f"Xload{k} q{k}_b q{k} vdd_core 0 sg13g2_inv_4" for k in range(1, TAPS + 1)]
     return "\n".join([
         "* one normal cycle of the whole core",

@@ -78,14 +78,25 @@ def window(offsets):
 
 
 def core_cycle(folder, header_path, netlist, rail, high):
-    """One whole-core cycle at the rail: its code, each leaf's crossing after the launch, and the median leaf's edge."""
+    """One whole-core cycle at the rail: its code, each leaf's crossing after the launch, the median leaf's edge and
+    the latest leaf's rise after clk_logic."""
     root = Path(__file__).resolve().parents[1]
-    probes = ["launch"] + spice.names("strobe", 128) + spice.names("q")
+    probes = ["launch", "clk_logic"] + spice.names("strobe", 128) + spice.names("q")
     run = Path(folder) / f"core_{rail_name(rail)}"
     run.mkdir(exist_ok=True)
     spice.run(run, "cycle", spice.cycle_deck(spice.header(header_path, vmon=rail), netlist, root, probes, CYCLE_STOP))
     waves = read_wrdata(run / "cycle.txt", probes)
-    return cycle_code(waves, high), leaf_offsets(waves, high), leaf_edge(waves, high)
+    return cycle_code(waves, high), leaf_offsets(waves, high), leaf_edge(waves, high), latest_leaf(waves, high)
+
+
+def latest_leaf(waves, high):
+    """The latest strobe leaf's rise after the rise of clk_logic, which with the bank's decision time gives the
+    logic's q arrival."""
+    _, leaves = leaf_crossings(waves, high)
+    clock = first_after(crossings(waves["time"], waves["clk_logic"], high / 2), spice.FIRST_EDGE)
+    if clock is None:
+        raise WaveError("clk_logic never rose after the clock edge")
+    return float(np.max(leaves)) - clock
 
 
 def one_of(rail, rails):
@@ -251,7 +262,7 @@ def measure(folder, header_path, netlist, high, rails=POINTS, core_rails=CORE_PO
     launch_probes = ["launch"] + [name for k in range(1, spice.TAPS + 1) for name in (f"i{k}", f"n{k}")]
 
     def core(rail):
-        code, offsets, strobe = core_cycle(folder, header_path, netlist, rail, high)
+        code, offsets, strobe, _ = core_cycle(folder, header_path, netlist, rail, high)
         return code, window(offsets), strobe
 
     def point(rail, reference):

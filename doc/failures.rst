@@ -131,3 +131,14 @@ Gray decode too slow for the output timing
 ------------------------------------------
 
 With the decode after the register the code must settle within 1.5 ns of the clock edge at the slow Liberty with 5% derate. The first routed Gray logic missed it by 0.451 ns, because synthesis folded the prefix XOR of the decode into a chain of six gates. Written as balanced trees with the inner nets kept, it missed by 0.19 ns, since synthesis still shared gates between the output nets and the compare and the flow put a 0.17 ns buffer on every output port. Each XOR of the decode is now a cell of its own that synthesis keeps, the compare decodes the register separately, the ports are not buffered, and the clock tree is built of buf_16 cells, which take 0.26 ns from clk_logic to the registers at the slow corner where the flow's own buf_4 tree took 0.35 ns. The code now settles 1.417 ns after the edge and the flags 2.294 ns, and the worst setup slack is 0.083 ns.
+
+Bank decision over 300 ps at slow
+---------------------------------
+
+With 0.5 um inputs and a 2 um tail the bank decided a passed tap in 311 ps at slow (ss, -20 C, 1.08 V, taps at 0.80 V) on its schematic, against its 300 ps. One flip-flop took 304 ps: 57 ps from the strobe to the inner node, 78 ps for the latch, 74 ps through the set inverter, 46 ps through the set_bar inverter and 49 ps to q. Three attempts were made, each run with ``signoff sim signoff/saff_bank.toml bank_decision`` (2026-12-24).
+
+1. The tail, the latch and the bleed, on the schematic. A 3 or 4 um tail saved 4 ps and a 6 um bleed 1 ps. A wider latch NMOS (0.3 um) or PMOS (0.3 um) cost 41 and 22 ps, because their drains load set_b and reset_b, and wider output inverters cost more on set_b than they saved. The latch waits on the input pair, whose gate at 0.80 V has little overdrive at slow and cold.
+2. A 0.8 um input pair with a 3 um tail: 276.6 ps for the schematic bank at slow. Each tap carries about 0.3 fF more, and the launch testbenches' tap load and rx_unit's estimated tap gates follow the new size. Drawn, the bank read 488.7 ps at slow. The cell grew from 7.56 to 9.12 um to take the seven output devices, and set_b and reset_b ran side by side on Metal2 for about 4.7 um, 1.29 fF apart. Moving the set_b lane away from reset_b gave 435.8 ps.
+3. The set and reset inverter PMOS at 1.0 um instead of 0.5 um, the two inverters moved next to the latch, set_b on Metal3 and reset_b on Metal2 0.9 um apart (0.34 fF between them), and set brought up at the top of its drain column: 373.6 ps at slow, 223.2 ps at typical and 154.9 ps at fast. The extracted wiring is 1.67 fF on set_b, 1.79 fF on reset_b, 1.48 fF on set and 1.86 fF on set_bar.
+
+With all of set_b's wiring taken out of a copy of the slow deck, it still reads 285 ps, so the remaining distance is in the cross-coupled gates, the contact pitch of the latch row and the 3.8 um from the latch across the strobe trunk to the inverters. Reaching 300 ps needs a new floorplan of the output stage, with the set inverter and set_bar_p beside the latch, or one inverter fewer between the latch and q. The row stands in ``signoff/pending`` with its best figure.

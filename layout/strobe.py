@@ -16,10 +16,10 @@ LENGTH = COLUMNS * PITCH
 CENTRE = LENGTH / 2
 GROUP = 8 * PITCH
 
-# Heights are band coordinates, measured outward from the far edge of the flip-flop row (y = 14.16
+# Heights are band coordinates, measured outward from the far edge of the flip-flop row (y = 15.72
 # in row 1). The band holds two cell rows: the leaf drivers next to the bank, the group, row and
 # trunk drivers beyond them, sharing the vdd rail and n-well between them.
-BANK_EDGE = 6.60 + 7.56
+BANK_EDGE = 6.60 + 9.12
 
 # Nothing below Metal3 comes within 0.35 um of the bank's edge, so the overlay stays clean whatever
 # rail or implant the flip-flop draws there.

@@ -136,7 +136,7 @@ def main():
             waves = launch(f"fit_{transfer.rail_name(rail)}", spice.header(header_path, vmon=rail),
                            transfer.LAUNCH_STOP)
             delays = transfer.tap_delays(waves, high)
-            _, leaves, strobe = reference.result()
+            _, leaves, strobe, _ = reference.result()
             tap = transfer.boundary_tap(delays, float(np.mean(leaves)))
             offset = transfer.aperture(folder / f"fit_{transfer.rail_name(rail)}" / "aperture",
                                        spice.header(header_path), netlist, strobe,
@@ -178,7 +178,7 @@ def main():
             raise WaveError("no fit launch reached past the turn")
         aperture_offset, aperture_slope = straight_line(taus, [offset for _, offset, _ in fits])
 
-        leaves = np.array([leaves for _, leaves, _ in cores.values()])
+        leaves = np.array([leaves for _, leaves, _, _ in cores.values()])
         window = float(np.mean(leaves))
         model = Parameters(tau0=tau0, vt=vt, alpha=alpha, first_offset=first_offset, first_slope=first_slope,
                            turn_ratio=float(np.mean(turns)), window=window,
@@ -186,7 +186,7 @@ def main():
                            aperture_offset=aperture_offset, aperture_slope=aperture_slope)
 
         model_codes = {rail: model.code(rail) for rail in LEVELS}
-        core_codes = {rail: code for rail, (code, _, _) in cores.items()}
+        core_codes = {rail: code for rail, (code, _, _, _) in cores.items()}
         error = worst_error(model_codes, core_codes)
         fine_step = model.widest_step(*FINE_STEP_RANGE)
 
@@ -228,6 +228,8 @@ def main():
         print(f"level_model_{transfer.rail_name(rail)} = {model_codes[rail]}")
         print(f"level_core_{transfer.rail_name(rail)} = {core_codes[rail]}")
     print(f"worst_error_lsb = {error}")
+    # with the bank's decision time, the logic's q arrival at the lowest level
+    print(f"latest_leaf_after_clk_logic_{transfer.rail_name(LEVELS[0])}_ns = {cores[LEVELS[0]][3] * 1e9:.4f}")
     print(f"max_step_below_1v00_mv = {fine_step * 1e3:.3f}")
     for (temp, rail), tau in sorted(temperatures.items()):
         print(f"tau_{'m' if temp < 0 else ''}{abs(temp)}c_{transfer.rail_name(rail)}_ps = {tau * 1e12:.3f}")

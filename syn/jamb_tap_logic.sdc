@@ -1,6 +1,9 @@
-# clk_logic rises about 0.2 ns after clk_in, and q is valid 4.9 ns after clk_in when slow
 create_clock -name clk_logic -period 8.0 [get_ports clk_logic]
-set_input_delay 4.7 -clock clk_logic [get_ports {q[*]}]
+
+# At slow and vmon 0.80 V on the extracted core the latest strobe leaf rises 4.399 ns after clk_logic
+# (model testbench, whole-core cycle) and a passed tap's q follows within 374 ps (bank_decision), so
+# q is valid 4.773 ns after clk_logic. A boundary tap can settle later; the late-tap testbench covers it.
+set_input_delay 4.8 -clock clk_logic [get_ports {q[*]}]
 set_input_delay 0.0 -clock clk_logic [get_ports {target[*]}]
 set_false_path -from [get_ports rst_n]
 

@@ -164,8 +164,15 @@ def test_bisection_outside_its_bracket_fails():
         sweep.bisect(lambda shift: shift >= 400, -359, 341, 6)
 
 
-def test_deck_loads_every_other_tap_and_leaf():
-    deck = sweep.sweep_deck("* header", "/cells.spice", 19, 4.0e-9, ["q"], 8.5e-9, "sweep.txt")
+@pytest.fixture
+def cells(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt saff inp inn strobe q vdd vss\n.ends saff\n")
+    return str(path)
+
+
+def test_deck_loads_every_other_tap_and_leaf(cells):
+    deck = sweep.sweep_deck("* header", cells, 19, 4.0e-9, ["q"], 8.5e-9, "sweep.txt")
     assert "Xff n19 i19 strobe19 q vdd_core 0 saff" in deck
     loads = re.findall(r"^Xtap(\d+) n(\d+) i(\d+) ", deck, re.M)
     assert len(loads) == spice.TAPS - 1 and all(a == b == c for a, b, c in loads)
@@ -176,8 +183,8 @@ def test_deck_loads_every_other_tap_and_leaf():
     assert "uic" in deck and spice.SOLVER in deck
 
 
-def test_deck_clock_sets_the_high_phase():
-    deck = sweep.sweep_deck("* header", "/cells.spice", 19, 4.012e-9, ["q"], 8.5e-9, "sweep.txt")
+def test_deck_clock_sets_the_high_phase(cells):
+    deck = sweep.sweep_deck("* header", cells, 19, 4.012e-9, ["q"], 8.5e-9, "sweep.txt")
     words = re.search(r"^Vclk clk_source 0 pulse\((.*)\)$", deck, re.M).group(1).split()
     delay, rise, fall, width, period = (float(word.rstrip("n")) for word in words[2:7])
     assert delay + rise / 2 == pytest.approx(EDGE * 1e9)

@@ -105,8 +105,26 @@ def test_aperture_deck_refuses_a_tap_edge_over_the_first_strobe():
         spice.aperture_deck("* header\n", "cells.spice", strobe, tap, -1.0e-9, "step1.txt")
 
 
-def test_launch_and_cycle_decks_share_one_solver():
-    for deck in (spice.launch_deck("* header\n", "cells.spice", ["launch"], 4e-9, 6.6e-9),
+EXTRACTED_SAFF = """.subckt saff inp inn strobe q vdd vss
+X0 tail inn inner_reset vss sg13_lv_nmos w=0.8u l=0.13u
+Cw0 inn inner_reset 7.13e-18
+Cw1 inn inp 5.898e-17
+Cw2 inp set_b 5e-18
+Cw3 inn vss 2.8236e-16
+Cw4 strobe vss 1e-15
+.ends saff
+"""
+
+
+@pytest.fixture
+def cells(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(EXTRACTED_SAFF)
+    return str(path)
+
+
+def test_launch_and_cycle_decks_share_one_solver(cells):
+    for deck in (spice.launch_deck("* header\n", cells, ["launch"], 4e-9, 6.6e-9),
                  spice.cycle_deck("* header\n", "cells.spice", "/root", ["launch"], 7.5e-9)):
         assert ".option klu method=gear reltol=1e-3 xtrtol=7" in deck and "tran 20p " in deck
 
@@ -121,14 +139,31 @@ def test_children_cpu_counts_a_finished_simulation_only():
     assert 0.1 / 60 < spent < 30 / 60
 
 
-def test_launch_deck_loads_every_tap_once():
-    taps = spice.launch_deck("* header\n", "cells.spice", ["launch"], 4e-9, 6.6e-9)
+def test_launch_deck_loads_every_tap_once(cells):
+    taps = spice.launch_deck("* header\n", cells, ["launch"], 4e-9, 6.6e-9)
     assert sum(line.startswith("Xtap") for line in taps.splitlines()) == spice.TAPS
     assert "Xtap1 n1 i1 vdd_core 0 saff_tap_load" in taps and "saff_bank" not in taps
-    bank = spice.launch_deck("* header\n", "cells.spice", ["launch"], 4e-9, 6.6e-9, loads="bank")
+    bank = spice.launch_deck("* header\n", cells, ["launch"], 4e-9, 6.6e-9, loads="bank")
     assert "Xtap" not in bank and bank.count("strobe_idle") == spice.TAPS + 2
 
 
-def test_unknown_tap_load_fails():
+def test_unknown_tap_load_fails(cells):
     with pytest.raises(spice.SpiceError):
-        spice.launch_deck("* header\n", "cells.spice", ["launch"], 4e-9, 6.6e-9, loads="nothing")
+        spice.launch_deck("* header\n", cells, ["launch"], 4e-9, 6.6e-9, loads="nothing")
+
+
+def test_tap_load_takes_the_extracted_tap_wiring(cells):
+    lines = spice.tap_load_subcircuit(cells)
+    assert lines[-1] == ".ends saff_tap_load"
+    added = lines[lines.index(".ends saff_tap_load") - 4:-1]
+    assert added == ["Cw0 inn inner_reset 7.13e-18", "Cw1 inn inp 5.898e-17", "Cw2 inp vss 5e-18",
+                     "Cw3 inn vss 2.8236e-16"]
+    devices = [line for line in lines if line.startswith("X")]
+    assert devices and all(line.endswith(" pre_layout=0") for line in devices)
+
+
+def test_tap_load_of_a_schematic_flip_flop_has_no_wiring(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt saff inp inn strobe q vdd vss\nXinput_p inner_set inp tail vss sg13_lv_nmos w=0.8u l=0.13u\n.ends saff\n")
+    assert spice.extracted_tap_capacitors(schematic) == []
+    assert not any("pre_layout" in line for line in spice.tap_load_subcircuit(schematic))

@@ -326,7 +326,8 @@ def test_measure_runs_every_deck_and_finds_the_aperture(tmp_path, monkeypatch):
             strobes = [ramp(time, leaf_at - 30e-12, 60e-12, 0.0, 1.2)] * 128
             passed = crossing < leaf_at + late
             q = [ramp(time, leaf_at + 0.3e-9, 50e-12, 0.0, 1.2 if bit else 0.0) for bit in passed]
-            write(folder / "cycle.txt", time, [launch] + strobes + q)
+            clock = ramp(time, spice.FIRST_EDGE + 0.2e-9, 40e-12, 0.0, 1.2)
+            write(folder / "cycle.txt", time, [launch, clock] + strobes + q)
         elif name == "launch":
             columns = [launch]
             for at in crossing:
@@ -344,7 +345,9 @@ def test_measure_runs_every_deck_and_finds_the_aperture(tmp_path, monkeypatch):
 
     monkeypatch.setattr(spice, "run", run)
     rails = [0.9, 1.1]
-    measured = transfer.measure(tmp_path, header, "cells.spice", 1.2, rails=rails, core_rails=[1.1, 0.9],
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt saff inp inn strobe q vdd vss\n.ends saff\n")
+    measured = transfer.measure(tmp_path, header, str(cells), 1.2, rails=rails, core_rails=[1.1, 0.9],
                                 aperture_rails=rails)
     assert measured.apertures == pytest.approx([late, late], abs=1.5e-12)
     assert measured.windows == pytest.approx([4.0e-9, 4.0e-9], abs=1e-12)
@@ -400,3 +403,21 @@ def test_apertures_need_two_bisections():
 def test_aperture_points_are_rail_points():
     for rail in transfer.APERTURE_POINTS:
         assert np.min(np.abs(transfer.POINTS - rail)) < 1e-9
+
+
+def test_latest_leaf_counts_from_clk_logic():
+    time = np.linspace(0, 8e-9, 1601)
+    waves = {"time": time, "launch": np.where(time > spice.FIRST_EDGE + 0.3e-9, 1.2, 0.0),
+             "clk_logic": np.where(time > spice.FIRST_EDGE + 0.1e-9, 1.2, 0.0)}
+    for k in range(1, 129):
+        waves[f"strobe{k}"] = np.where(time > spice.FIRST_EDGE + 4.2e-9 + k * 1e-12, 1.2, 0.0)
+    assert transfer.latest_leaf(waves, 1.2) == pytest.approx(4.1e-9 + 128e-12, abs=1e-11)
+
+
+def test_latest_leaf_needs_clk_logic():
+    time = np.linspace(0, 8e-9, 1601)
+    waves = {"time": time, "launch": np.where(time > spice.FIRST_EDGE + 0.3e-9, 1.2, 0.0), "clk_logic": np.zeros(time.size)}
+    for k in range(1, 129):
+        waves[f"strobe{k}"] = np.where(time > spice.FIRST_EDGE + 4.2e-9, 1.2, 0.0)
+    with pytest.raises(WaveError):
+        transfer.latest_leaf(waves, 1.2)

@@ -13,7 +13,7 @@ The rising clock edge launches an edge into a line of 128 INV-NOR stages powered
             +---------+-- clk_logic -------------------------------------------------------------------------------^
 ```
 
-The line, the strobe tree and the flip-flop bank form the core, drawn as one array in the line's coordinate frame. The line and the tree are drawn, DRC-clean and LVS-matched, and every testbench simulates their capacitance-only extraction. The bank's drawing is not complete, so it is simulated as its schematic, and rx stays a schematic.
+The line, the strobe tree and the flip-flop bank form the core, drawn as one array in the line's coordinate frame. All three are DRC-clean and LVS-matched, the merged core is DRC-clean, the kit's antenna deck finds nothing on any of them, and every testbench simulates their capacitance-only extractions. rx stays a schematic.
 
 ![drawn core: the line in the middle, the bank's cells on both sides of it and the strobe tree's band outside them](doc/core_layout.png)
 
@@ -120,7 +120,7 @@ Run records outside CI (crossings of the specification's ranges, stage-delay tab
 | rx | `ip/rx.spice` | vdd | CMOS inverter receiver and buffers. clear falls soon after the rising edge and returns through a kit rppd resistor discharging a MIM capacitor, about 1.5 ns after the strobe leaves; launch is the complement of clear |
 | line | `ip/line.spice`, `layout/line.py` | vmon | 128 stages of an inverter (2.0 um NMOS) and a NOR2 whose clear PMOS (6 um) sits at the rail end above the data PMOS (3 um), each with a MOS capacitor on vmon; stage 128 is a dummy with the same load. Drawn as two rows of 64 units |
 | strobe | `ip/strobe.spice`, `layout/strobe.py` | vdd | a trunk driver, 2 row drivers, 16 group drivers and 128 leaf drivers, each on a binary wire tree split at every branch's midpoint, skewed toward the rising leaf edge. Drawn over the bank on Metal3 and Metal4, with the drivers in a band beyond each row of flip-flops |
-| saff_bank | `ip/saff_bank.spice`, `layout/saff_bank.py` | vdd | 127 StrongARM sense amplifiers with 0.5 um NMOS inputs and a dummy for leaf 128, buffered into an SR latch with a keeper that holds q through precharge. A long NMOS bleeds the reset side while the strobe is high, so inputs with no difference read not passed. Drawing not complete |
+| saff_bank | `ip/saff.spice`, `ip/saff_bank.spice`, `layout/saff_bank.py` | vdd | 127 StrongARM sense amplifiers with 0.8 um NMOS inputs and a dummy for leaf 128, buffered into an SR latch with a keeper that holds q through precharge. A long NMOS bleeds the reset side while the strobe is high, so inputs with no difference read not passed. Drawn as two rows of 64 cells of 7.2 by 9.12 um |
 | logic | `rtl/jamb_tap_logic.sv` | vdd | majority-of-three filter, thermometer-to-Gray encoder in which every tap feeds one Gray bit, Gray and target registers on the rising edge, Gray-to-binary decode and compare after the register |
 
 `ip/jamb_tap_core.spice` wires the four analog blocks. Device sizes and their reasons are given beside the devices.
@@ -131,24 +131,24 @@ Two commands do all set-up and work on a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make staircase` | the main job: installs the Python packages, builds the logic for ngspice's d_cosim, draws the line and the strobe tree whose extractions it simulates, and runs the whole circuit at typical through the nine-cycle staircase of the rail, printing the code of every cycle |
-| `make check` | installs the Python packages of `requirements.txt`, builds everything (the drawn line and strobe tree too), runs the tests and `signoff run` on every configuration in `signoff/` side by side, and prints `signoff/pending` |
+| `make staircase` | the main job: installs the Python packages, builds the logic for ngspice's d_cosim, draws the line, the strobe tree and the flip-flop bank whose extractions it simulates, and runs the whole circuit at typical through the nine-cycle staircase of the rail, printing the code of every cycle |
+| `make check` | installs the Python packages of `requirements.txt`, builds everything (the drawn blocks too), runs the tests, the kit's antenna deck on the three drawn blocks (`make antenna`) and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 `.ci/run` installs what CI needs (apt and pip) and calls `make check`.
 
 The project needs ngspice 45 with d_cosim and Icarus's `ivlng`, Icarus Verilog, Yosys with `read_slang`, OpenSTA, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, gdstk, Matplotlib and pytest, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While any row stands in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
-Other targets: `make flow` takes the logic through the OpenROAD flow into `build/flow` (part of `make check`), `make model` runs the model testbench at one corner (`MODEL_CORNER=slow`), `make logic-bench` and `make logic-reset` run the logic's testbenches in Icarus, `make plots` draws the datasheet's plots from the last `signoff run`, `make ramp` runs the continuous ramp and `make duty-cycle` the duty-cycle runs of the datasheet, `make layout` draws the line and the strobe tree into `build/layout/`, `make build/layout/saff_bank.gds` the bank's incomplete drawing, `make layout-plot` and `make core-plot` draw the pictures, `make sta` times the bare Yosys netlist, `make stage-table` prints the stage delay against vmon, `make crossings` runs the block testbenches at the crossings of the specification's ranges (about 55 minutes on eight cores), `make droop-phases` runs the staircase at the slow corner with the droop at three phases of the cycle, `make gap-crossings` runs it with vmon 1.20 V over a 1.08 V core rail, `make boundary-sweep` sweeps the boundary tap's launch at slow and 0.80 V, and `make tap-load-check` compares the launches' tap loads with the whole idle bank. These runs are outside CI, and `signoff/extra/saff_bank.toml` is the bank's own configuration until its drawing is complete. `make late-tap` runs sign-off's late-tap testbench on its own, or on another flow folder with `LATE_TAP_FLOW=`.
+Other targets: `make flow` takes the logic through the OpenROAD flow into `build/flow` (part of `make check`), `make model` runs the model testbench at one corner (`MODEL_CORNER=slow`), `make logic-bench` and `make logic-reset` run the logic's testbenches in Icarus, `make plots` draws the datasheet's plots from the last `signoff run`, `make ramp` runs the continuous ramp and `make duty-cycle` the duty-cycle runs of the datasheet, `make layout` draws the line, the strobe tree, the bank and its single flip-flop into `build/layout/`, `make antenna` runs the kit's antenna deck on the line, the tree and the bank, one thread each, and fails on any item or on a deck or report that can't be read, `make layout-plot` and `make core-plot` draw the pictures, `make sta` times the bare Yosys netlist, `make stage-table` prints the stage delay against vmon, `make crossings` runs the block testbenches at the crossings of the specification's ranges (about 40 minutes with three jobs, `CROSSING_JOBS`) and `python3 doc/crossings_table.py` prints its table, `make droop-phases` runs the staircase at the slow corner with the droop at three phases of the cycle, `make gap-crossings` runs it with vmon 1.20 V over a 1.08 V core rail, `make boundary-sweep` sweeps the boundary tap's launch at slow and 0.80 V, and `make tap-load-check` compares the launches' tap loads with the whole idle bank. These runs are outside CI. `make late-tap` runs sign-off's late-tap testbench on its own, or on another flow folder with `LATE_TAP_FLOW=`.
 
 ## Status
 
 | View | State |
 |---|---|
 | schematic | all four analog blocks, on sg13_lv transistors |
-| simulation | every binding row that has a testbench, at typical, slow and fast, with the line and the strobe tree extracted |
+| simulation | every binding row that has a testbench, at typical, slow and fast, with the line, the strobe tree and the bank extracted |
 | logic | RTL in the staircase through d_cosim; self-checking testbench and reset test in Icarus; routed by the stock OpenROAD flow, whose netlist the power testbench simulates as kit cells and the late-tap testbench simulates in Icarus with the flow's delays |
 | model | `model/`, fitted at each corner by the model testbench and compared with the whole core |
-| layout | the line and the strobe tree, drawn by script; the flip-flop bank drawn in part; rx not drawn |
-| DRC, LVS, extraction | the line and the strobe tree: zero DRC errors, LVS match, capacitance-only extraction in every testbench. The bank: zero DRC errors alone and against the line, LVS not matched |
+| layout | the line, the strobe tree and the flip-flop bank, drawn by script; rx not drawn |
+| DRC, LVS, extraction | the line, the strobe tree, the bank and its single flip-flop: zero DRC errors, LVS match, capacitance-only extraction in every testbench. The merged core: zero DRC errors in the kit's deck without its density rules, which belong to the chip's fill. Antenna: zero items on the three blocks |
 
 Open items, with their reasons, are listed in `signoff/pending`. Design failures met on the way are in `doc/failures.rst` and the review of the plan in `doc/design_review.rst`.
