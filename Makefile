@@ -211,11 +211,16 @@ logic-reset:
 	grep -q '^unknown_outputs = 0$$' $(LOGIC_OUT)/logic_reset.log
 
 # the model at one corner while working, and the datasheet's plots from the last sign-off run
-.PHONY: model plots
+.PHONY: model model-extras plots
 MODEL_CORNER ?= typical
 
 model: deps layout
 	signoff sim $(CONFIG) model --corner $(MODEL_CORNER)
+
+# outside CI: the model testbench at typical with its short launches at both temperature ends and
+# with four mismatch seeds, for the datasheet
+model-extras: deps layout
+	MODEL_EXTRAS=1 signoff sim $(CONFIG) model --corner typical
 
 plots: deps
 	$(PYTHON) doc/plots.py build/signoff/jamb_tap/spec doc

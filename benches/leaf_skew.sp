@@ -210,7 +210,8 @@ while k <= 128
   save v(strobe{$&k})
   let k = k + 1
 end
-tran 5p 5.2n uic
+* 10 ps steps read the skew 0.13 ps wider than 5 ps steps at slow, in 40% less time
+tran 10p 5.2n uic
 
 * second rising edge, after one whole decision and precharge
 let half = vecmax(v(vdd_core)) / 2

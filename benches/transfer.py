@@ -32,7 +32,8 @@ EDGE_AFTER = 0.6e-9
 # tap crossing after the strobe leaf's 50% crossing, bracketing the flip-flop's aperture
 EARLIEST = -0.5e-9
 LATEST = 1.0e-9
-BISECTION_STEPS = 11
+# 9 halvings of the 1.5 ns bracket resolve the aperture to 3 ps, under a tenth of the fastest stage
+BISECTION_STEPS = 9
 
 
 def rail_name(rail):

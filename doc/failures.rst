@@ -142,3 +142,8 @@ With 0.5 um inputs and a 2 um tail the bank decided a passed tap in 311 ps at sl
 3. The set and reset inverter PMOS at 1.0 um instead of 0.5 um, the two inverters moved next to the latch, set_b on Metal3 and reset_b on Metal2 0.9 um apart (0.34 fF between them), and set brought up at the top of its drain column: 373.6 ps at slow, 223.2 ps at typical and 154.9 ps at fast. The extracted wiring is 1.67 fF on set_b, 1.79 fF on reset_b, 1.48 fF on set and 1.86 fF on set_bar.
 
 With all of set_b's wiring taken out of a copy of the slow deck, it still reads 285 ps, so the remaining distance is in the cross-coupled gates, the contact pitch of the latch row and the 3.8 um from the latch across the strobe trunk to the inverters. Reaching 300 ps needs a new floorplan of the output stage, with the set inverter and set_bar_p beside the latch, or one inverter fewer between the latch and q. The row stands in ``signoff/pending`` with its best figure.
+
+Model read high against the extracted bank
+------------------------------------------
+
+With the bank extracted, the model testbench read up to 3 LSB above the whole-core cycles at fast (111 against 108 at 1.20 V), against its 2 LSB. The launches that fit the model load each tap with the flip-flop devices that touch it, and those carried none of the bank's tap wiring, about 0.35 fF a tap, so the line in the launches ran 1.9% faster than under the whole idle bank (``make tap-load-check``, typical). Adding the extracted capacitors on inp and inn alone overshot by 1.7%, because the schematic devices keep the kit's pre-layout allowance on their overlap capacitance, which the extracted devices drop. The tap load now takes the capacitors on inp and inn from the flip-flop's extraction and its devices run with pre_layout=0: 72.464 ps a stage against 72.476 ps under the whole bank, and the model agrees with the whole core to 0 LSB at slow and fast (runs of 2026-12-24 outside CI).

@@ -1,5 +1,6 @@
 """Fits the line model at one corner from block simulations and compares it with whole-core launches."""
 
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -157,7 +158,9 @@ def main():
             fits = [pool.submit(fit_point, rail, reference) for rail in FIT_RAILS]
             temperatures = {}
             mismatch = []
-            if corner == "typical":
+            # the short launches at the temperature ends and with mismatch feed only the datasheet, so
+            # CI leaves them out (make model-extras)
+            if corner == "typical" and os.environ.get("MODEL_EXTRAS") == "1":
                 temperatures = {(temp, rail): pool.submit(short_fit, f"temp{temp}_{transfer.rail_name(rail)}",
                                                           spice.header(header_path, vmon=rail, temp=temp))
                                 for temp in TEMPERATURES for rail in FIT_RAILS}

@@ -7,6 +7,8 @@ from test_spice import deck_points
 from waves import WaveError
 
 WINDOW = 4.0e-9
+# half the last bracket of the aperture bisection
+RESOLUTION = (transfer.LATEST - transfer.EARLIEST) / 2 ** (transfer.BISECTION_STEPS + 1)
 
 
 def stage_delay(rail):
@@ -263,7 +265,7 @@ def test_bisection_finds_the_turn(threshold):
         return crossing < threshold
 
     found = transfer.bisect(decide, transfer.EARLIEST, transfer.LATEST, transfer.BISECTION_STEPS)
-    assert found == pytest.approx(threshold, abs=1e-12)
+    assert found == pytest.approx(threshold, abs=RESOLUTION)
     assert len(calls) == transfer.BISECTION_STEPS + 2
 
 
@@ -296,7 +298,7 @@ def test_aperture(tmp_path, monkeypatch):
 
     monkeypatch.setattr(spice, "run", run)
     found = transfer.aperture(tmp_path / "aperture", "* header\n", "cells.spice", strobe, tap, 1.2)
-    assert found == pytest.approx(150e-12, abs=1e-12)
+    assert found == pytest.approx(150e-12, abs=RESOLUTION)
 
 
 def test_effective_windows_add_the_aperture_to_the_mean_leaf_window():

@@ -19,7 +19,7 @@ The line, the strobe tree and the flip-flop bank form the core, drawn as one arr
 
 ![the first columns of row 1 and row 2 at the left end](doc/core_layout_columns.png)
 
-The core is 467.4 um by 44.0 um (20580 um², `make core-plot`), of which the line takes 460.8 um by 13.2 um, each row of flip-flop cells 7.56 um and each band of the strobe tree 7.80 um. The pictures show the bank's incomplete drawing.
+The core is 467.4 um by 47.15 um (22038 um², `make core-plot`), of which the line takes 460.8 um by 13.2 um, each row of flip-flop cells 9.12 um and each band of the strobe tree 7.80 um. Each flip-flop cell is 7.2 um wide, one line stage's pitch, and holds its output latch's PMOS in a band beyond the vdd rail.
 
 ## Results
 
@@ -93,10 +93,8 @@ These cuts were made. With an XSPICE device in the deck ngspice lowers its trunc
 
 | Item | State |
 |---|---|
-| drawn_bank | the bank's drawing has every cell DRC-clean alone and against the line, but 7 of each flip-flop's devices are not drawn yet, so its LVS fails and every testbench simulates the bank's schematic |
-| bank_decision | the bank's own row, a passed tap decided within 300 ps of its strobe at vmon 0.80 V, reads 311 ps at slow on the schematic (192 ps typical, 133 ps fast) |
-| strobe:spec:leaf_skew | met on the bank's schematic only, until the bank is drawn |
-| crossing_saff_static_boundary | the flip-flop's static boundary case at the slow crossings, with three recorded attempts |
+| saff_bank:spec:bank_decision | the bank's own row, a passed tap decided within 300 ps of its strobe at vmon 0.80 V, reads 373.6 ps at slow on the extracted bank (met at typical and fast), with three recorded attempts |
+| crossing_saff_static_boundary | the flip-flop's static boundary case, inputs 10 mV apart, fails at 20 of the 21 crossings because the flip-flop's systematic offset exceeds 10 mV, with three recorded attempts |
 
 Run records outside CI (crossings of the specification's ranges, stage-delay tables, droop phases) are in `doc/runs.md`.
 

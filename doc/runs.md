@@ -27,37 +27,37 @@ Stage delay of one INV-NOR stage with its tap loads at typical, each tap loaded 
 
 ## Crossings
 
-The crossings below were run before the flip-flop got its reset-side bleed device (finding 14 of the design review) and before the bank and the strobe tree were drawn, so the flip-flop columns describe the earlier flip-flop.
-
-Each block testbench was run once at the crossings that the specification's ranges allow (`make crossings`, run of 2026-12-23, the line extracted, the other blocks schematics). The targets are those of the plan: duty-cycle distortion within 30 ps, clear asserted at least 1.0 ns after the strobe leaf, the inverter nodes restored before the next launch (rx_unit's margin of tap i8 at 90% of vmon), a passed tap decided well within that gap, and no q or hold error in saff_unit, whose boundary case holds both inputs 10 mV apart about vmon/2 for 3.0 ns.
+Each block testbench was run once at the crossings that the specification's ranges allow (`make crossings` with three jobs, run of 2026-12-24 on commit 2e42763, 62 minutes of wall time and 138 CPU-minutes while a CI run shared the machine for its last half). The line, the strobe tree, the flip-flop bank and the single flip-flop are their capacitance-only extractions, rx is its schematic. The targets are those of the plan: duty-cycle distortion within 30 ps, clear asserted at least 1.0 ns after the strobe leaf, the inverter nodes restored before the next launch (rx_unit's margin of tap i8 at 90% of vmon), a passed tap decided well within that gap, and no q or hold error in saff_unit, whose boundary case holds both inputs 10 mV apart about vmon/2 for 3.0 ns. The table comes from `python3 doc/crossings_table.py`.
 
 | Crossing | Process, passives, temp, vdd, vmon | Stage (ps) | DCD (ps) | Clear after leaf (ns) | Restore margin (ns) | Strobe insertion (ps) | Passed tap decided (ps) | Boundary decided (ps) | q, hold errors |
 |---|---|---|---|---|---|---|---|---|---|
-| slow, low rail | ss, wcs, -20 C, 1.08 V, 0.80 V | 220.4 | 6.8 | 1.45 | 0.97 | 312 | 361 | 4012 | 2, 2 |
-| fast, low rail | ff, bcs, 105 C, 1.32 V, 0.80 V | 80.7 | -0.4 | 1.52 | 1.80 | 143 | 155 | 793 | 0, 0 |
-| ss with bcs | ss, bcs, -20 C, 1.08 V, 0.80 V | | 6.8 | 1.16 | 1.27 | | 361 | 4012 | 2, 2 |
-| ss with bcs | ss, bcs, -20 C, 1.08 V, 1.20 V | | 6.8 | 1.18 | 1.56 | | 282 | 1232 | 0, 0 |
-| ff with wcs | ff, wcs, 105 C, 1.32 V, 0.80 V | | -0.4 | 2.07 | 1.26 | | 155 | 793 | 0, 0 |
-| ff with wcs | ff, wcs, 105 C, 1.32 V, 1.20 V | | -0.4 | 2.08 | 1.32 | | 130 | 258 | 0, 0 |
-| sf | sf, typ, 27 C, 1.20 V, 0.80 V | 125.5 | -3.2 | 1.36 | 1.71 | 195 | 231 | 4004 | 2, 2 |
-| sf | sf, typ, 27 C, 1.20 V, 1.20 V | 42.6 | -3.2 | 1.37 | 1.81 | | 177 | 567 | 0, 0 |
-| fs | fs, typ, 27 C, 1.20 V, 0.80 V | 141.9 | 10.5 | 1.53 | 1.44 | 200 | 215 | 2851 | 0, 0 |
-| fs | fs, typ, 27 C, 1.20 V, 1.20 V | 45.5 | 10.5 | 1.54 | 1.64 | | 179 | 403 | 0, 0 |
-| sf, cold | sf, typ, -20 C, 1.08 V, 0.80 V | 136.8 | -4.1 | 1.25 | 1.64 | 245 | 280 | 4002 | 2, 2 |
-| sf, cold | sf, typ, -20 C, 1.08 V, 1.20 V | 42.2 | -4.1 | 1.26 | 1.73 | | 221 | 769 | 0, 0 |
-| fs, cold | fs, typ, -20 C, 1.08 V, 0.80 V | 154.8 | 12.1 | 1.40 | 1.38 | 252 | 260 | 4018 | 2, 2 |
-| fs, cold | fs, typ, -20 C, 1.08 V, 1.20 V | 45.1 | 12.1 | 1.42 | 1.59 | | 222 | 518 | 0, 0 |
-| sf, hot | sf, typ, 105 C, 1.32 V, 0.80 V | 109.1 | -5.1 | 1.58 | 1.60 | 171 | 202 | 2799 | 0, 0 |
-| sf, hot | sf, typ, 105 C, 1.32 V, 1.20 V | 43.0 | -5.1 | 1.59 | 1.67 | | 156 | 416 | 0, 0 |
-| fs, hot | fs, typ, 105 C, 1.32 V, 0.80 V | 121.6 | 9.0 | 1.78 | 1.32 | 175 | 190 | 1205 | 0, 0 |
-| fs, hot | fs, typ, 105 C, 1.32 V, 1.20 V | 45.9 | 9.0 | 1.79 | 1.47 | | 158 | 323 | 0, 0 |
-| vmon over vdd | tt, typ, 27 C, 1.08 V, 1.20 V | 44.1 | 4.6 | 1.46 | 1.53 | 248 | 220 | 522 | 0, 0 |
-| vmon over vdd | ss, wcs, -20 C, 1.08 V, 1.20 V | 53.8 | 6.8 | 1.47 | 1.26 | 312 | 282 | 1232 | 0, 0 |
-| vmon over vdd | ff, bcs, 105 C, 1.08 V, 1.20 V | 35.4 | 0.1 | 1.53 | 1.64 | 199 | 175 | 304 | 0, 0 |
+| slow, low rail | ss, wcs, -20 C, 1.08 V, 0.80 V | 220.4 | 6.8 | 1.52 | 0.94 | 240 | 435 | 4014 | 2, 2 |
+| fast, low rail | ff, bcs, 105 C, 1.32 V, 0.80 V | 80.7 | -0.4 | 1.57 | 1.79 | 103 | 182 | 3999 | 2, 2 |
+| ss with bcs | ss, bcs, -20 C, 1.08 V, 0.80 V |  | 6.8 | 1.22 | 1.23 |  | 435 | 4014 | 2, 2 |
+| ss with bcs | ss, bcs, -20 C, 1.08 V, 1.20 V |  | 6.8 | 1.25 | 1.54 |  | 344 | 4014 | 1, 1 |
+| ff with wcs | ff, wcs, 105 C, 1.32 V, 0.80 V |  | -0.4 | 2.11 | 1.24 |  | 182 | 3999 | 2, 2 |
+| ff with wcs | ff, wcs, 105 C, 1.32 V, 1.20 V |  | -0.4 | 2.12 | 1.31 |  | 152 | 3999 | 2, 2 |
+| sf | sf, typ, 27 C, 1.20 V, 0.80 V | 125.5 | -3.2 | 1.41 | 1.69 | 144 | 275 | 4004 | 2, 2 |
+| sf | sf, typ, 27 C, 1.20 V, 1.20 V | 42.6 | -3.2 | 1.42 | 1.79 |  | 212 | 4004 | 2, 2 |
+| fs | fs, typ, 27 C, 1.20 V, 0.80 V | 141.9 | 10.5 | 1.58 | 1.41 | 150 | 254 | 4012 | 2, 2 |
+| fs | fs, typ, 27 C, 1.20 V, 1.20 V | 45.5 | 10.5 | 1.59 | 1.62 |  | 211 | 4012 | 2, 2 |
+| sf, cold | sf, typ, -20 C, 1.08 V, 0.80 V | 136.8 | -4.1 | 1.30 | 1.62 | 184 | 335 | 4006 | 2, 2 |
+| sf, cold | sf, typ, -20 C, 1.08 V, 1.20 V | 42.2 | -4.1 | 1.32 | 1.72 |  | 266 | 911 | 0, 0 |
+| fs, cold | fs, typ, -20 C, 1.08 V, 0.80 V | 154.8 | 12.1 | 1.46 | 1.35 | 192 | 309 | 4016 | 2, 2 |
+| fs, cold | fs, typ, -20 C, 1.08 V, 1.20 V | 45.1 | 12.1 | 1.48 | 1.57 |  | 262 | 4016 | 2, 2 |
+| sf, hot | sf, typ, 105 C, 1.32 V, 0.80 V | 109.1 | -5.1 | 1.63 | 1.58 | 124 | 240 | 4003 | 2, 2 |
+| sf, hot | sf, typ, 105 C, 1.32 V, 1.20 V | 43.0 | -5.1 | 1.64 | 1.66 |  | 187 | 4003 | 2, 2 |
+| fs, hot | fs, typ, 105 C, 1.32 V, 0.80 V | 121.6 | 9.0 | 1.82 | 1.29 | 129 | 224 | 4011 | 2, 2 |
+| fs, hot | fs, typ, 105 C, 1.32 V, 1.20 V | 45.9 | 9.0 | 1.84 | 1.46 |  | 186 | 4011 | 2, 2 |
+| vmon over vdd | tt, typ, 27 C, 1.08 V, 1.20 V | 44.1 | 4.6 | 1.52 | 1.52 | 187 | 262 | 4010 | 2, 2 |
+| vmon over vdd | ss, wcs, -20 C, 1.08 V, 1.20 V | 53.8 | 6.8 | 1.54 | 1.24 |  | 344 | 4014 | 1, 1 |
+| vmon over vdd | ff, bcs, 105 C, 1.08 V, 1.20 V | 35.4 | 0.1 | 1.58 | 1.63 | 144 | 204 | 4005 | 2, 2 |
 
-An empty cell is a testbench that the crossing does not reach (no kit passive in the line or the strobe tree, no vmon in the strobe tree). The strobe leaf skew is 0.0 ps at every crossing on the schematic, whose leaves are identical. The stage figure at slow and 0.80 V was taken with the 10 ns transient that the stage testbench now has.
+An empty cell is a testbench that the crossing does not reach (no kit passive in the line or the strobe tree, no vmon in the strobe tree). The strobe unit testbench loads the extracted tree with the extracted bank, and its leaves lie within 1.54 ps of each other at every crossing it reaches.
 
-The receiver, the strobe tree and the line meet every target at every crossing. The smallest strobe-to-clear gap is 1.16 ns (ss transistors with bcs passives, 0.80 V) and the smallest restore margin 0.97 ns (slow, 0.80 V). The flip-flop's static boundary case does not decide within 3.0 ns at vmon 0.80 V on ss (either passives), sf at 27 C and -20 C and fs at -20 C, and `make crossings` fails there. At 0.40 V common mode, slow and cold, the 0.5 um input pair carries about 16 nA, so the latch does not start. In the circuit the line keeps running after the strobe, so a boundary tap's inputs part by a full swing within one stage delay, and a tap whose edge crosses at the strobe decides in 346 ps at slow and 0.80 V. The case stands in `signoff/pending` with its figures, and `doc/failures.rst` records three attempts at it: bleed devices that decided wrongly, an assist pair that settles it at 23% more tap load, and a PMOS-input sense amplifier that settles the low end but stalls at vmon 1.20 V over a 1.08 V core rail.
+The receiver, the strobe tree and the line meet every target at every crossing. The smallest strobe-to-clear gap is 1.22 ns (ss transistors with bcs passives, 0.80 V) and the smallest restore margin 0.94 ns (slow, 0.80 V). A passed tap decides within 435 ps at every crossing, inside that gap.
+
+The flip-flop's static boundary case fails at 20 of the 21 crossings, and `make crossings` fails there. The case is a test of the flip-flop's systematic input offset, which exceeds 10 mV in one direction or the other. At a 0.40 V common mode (vmon 0.80 V) the reset-side bleed wins, and q reads 0 with n 10 mV above i. At 0.60 V the pair is strong enough that the bleed no longer counts, and on most crossings q reads 1 with n 10 mV below i, from the unequal loads of set_b and reset_b. The same case failed at 16 of the 21 crossings with the flip-flop's schematic of 2026-12-23 (0.5 um inputs, bleed in place). In the circuit a tap swings its whole rail in about one stage delay, at least 0.80 V in 220 ps at the slowest crossing, so an offset of 20 mV moves the sampling instant by about 6 ps, against a stage of 35 ps or more. The late boundary decision is swept by `make boundary-sweep`, and the late-tap testbench shows that a q settling late moves the registered code by at most 1 LSB. The case stands in `signoff/pending` with its figures.
 
 ## Runs outside CI
 
