@@ -127,8 +127,8 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 # The main configuration runs beside the others, which follow one another, and the two lanes share
-# the cores by -j, because oversubscribed simulations each take 20 to 40% more CPU time. Below four
-# cores every configuration runs alone with all of them.
+# the cores by -j so that the two runs together keep no more jobs going than there are cores.
+# Below four cores every configuration runs alone with all of them.
 CORES ?= $(shell nproc)
 MAIN_CONFIG := signoff/jamb_tap.toml
 SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))

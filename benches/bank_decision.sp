@@ -1,14 +1,15 @@
-* bank decision: every flip-flop of the bank decides a passed tap (n at 0.80 V, i at 0) within its strobe
+* bank decision: every flip-flop of the bank decides a passed tap (n at 0.80 V, i at 0) within its strobe,
+* rising and falling
 
 .option klu method=gear reltol=1e-3
 
 * rails from zero, as the bank finds no operating point
 Vdd vdd_core 0 pwl(0 0 0.2n {vdd})
 
-* taps at the lowest monitored rail, reversed for the first strobe and passed for the second,
-* each through 2 kohm as a line stage drives it
-Vtap_n tap_n 0 pwl(0 0 1n 0 4.5n 0 4.6n 0.80)
-Vtap_i tap_i 0 pwl(0 0 1n 0.80 4.5n 0.80 4.6n 0)
+* taps at the lowest monitored rail, reversed for the first strobe, passed for the second and reversed
+* again for the third, each through 2 kohm as a line stage drives it
+Vtap_n tap_n 0 pwl(0 0 1n 0 4.5n 0 4.6n 0.80 8.5n 0.80 8.6n 0)
+Vtap_i tap_i 0 pwl(0 0 1n 0.80 4.5n 0.80 4.6n 0 8.5n 0 8.6n 0.80)
 Rtap_n1 tap_n n1 2k
 Rtap_i1 tap_i i1 2k
 Rtap_n2 tap_n n2 2k
@@ -265,7 +266,7 @@ Rtap_n127 tap_n n127 2k
 Rtap_i127 tap_i i127 2k
 
 * strobe, one pwl through 50 ohm into a kit buffer for each leaf
-Vstrobe strobe_source 0 pwl(0 0 2n 0 2.1n {vdd} 4n {vdd} 4.1n 0 6n 0 6.1n {vdd} 8n {vdd} 8.1n 0)
+Vstrobe strobe_source 0 pwl(0 0 2n 0 2.1n {vdd} 4n {vdd} 4.1n 0 6n 0 6.1n {vdd} 8n {vdd} 8.1n 0 10n 0 10.1n {vdd})
 Rstrobe strobe_source strobe_root 50
 Xleaf1 strobe1 strobe_root vdd_core 0 sg13g2_buf_2
 Xleaf2 strobe2 strobe_root vdd_core 0 sg13g2_buf_2
@@ -427,134 +428,262 @@ Xbank i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 i12 i13 i14 i15 i16 i17 i18 i19 i20 i21
 + q97 q98 q99 q100 q101 q102 q103 q104 q105 q106 q107 q108 q109 q110 q111 q112 q113 q114 q115 q116
 + q117 q118 q119 q120 q121 q122 q123 q124 q125 q126 q127 strobe128 vdd_core 0 saff_bank
 
-* logic loads, one kit inverter on each q
+* logic loads: the heaviest q of the routed logic carries 40.2 fF at the slow Liberty (6 pins and 23.3 fF
+* of wire), taken on every q as one kit inverter (10.55 fF) and 29.6 fF
 Xload1 load1 q1 vdd_core 0 sg13g2_inv_4
+Cload1 q1 0 29.6f
 Xload2 load2 q2 vdd_core 0 sg13g2_inv_4
+Cload2 q2 0 29.6f
 Xload3 load3 q3 vdd_core 0 sg13g2_inv_4
+Cload3 q3 0 29.6f
 Xload4 load4 q4 vdd_core 0 sg13g2_inv_4
+Cload4 q4 0 29.6f
 Xload5 load5 q5 vdd_core 0 sg13g2_inv_4
+Cload5 q5 0 29.6f
 Xload6 load6 q6 vdd_core 0 sg13g2_inv_4
+Cload6 q6 0 29.6f
 Xload7 load7 q7 vdd_core 0 sg13g2_inv_4
+Cload7 q7 0 29.6f
 Xload8 load8 q8 vdd_core 0 sg13g2_inv_4
+Cload8 q8 0 29.6f
 Xload9 load9 q9 vdd_core 0 sg13g2_inv_4
+Cload9 q9 0 29.6f
 Xload10 load10 q10 vdd_core 0 sg13g2_inv_4
+Cload10 q10 0 29.6f
 Xload11 load11 q11 vdd_core 0 sg13g2_inv_4
+Cload11 q11 0 29.6f
 Xload12 load12 q12 vdd_core 0 sg13g2_inv_4
+Cload12 q12 0 29.6f
 Xload13 load13 q13 vdd_core 0 sg13g2_inv_4
+Cload13 q13 0 29.6f
 Xload14 load14 q14 vdd_core 0 sg13g2_inv_4
+Cload14 q14 0 29.6f
 Xload15 load15 q15 vdd_core 0 sg13g2_inv_4
+Cload15 q15 0 29.6f
 Xload16 load16 q16 vdd_core 0 sg13g2_inv_4
+Cload16 q16 0 29.6f
 Xload17 load17 q17 vdd_core 0 sg13g2_inv_4
+Cload17 q17 0 29.6f
 Xload18 load18 q18 vdd_core 0 sg13g2_inv_4
+Cload18 q18 0 29.6f
 Xload19 load19 q19 vdd_core 0 sg13g2_inv_4
+Cload19 q19 0 29.6f
 Xload20 load20 q20 vdd_core 0 sg13g2_inv_4
+Cload20 q20 0 29.6f
 Xload21 load21 q21 vdd_core 0 sg13g2_inv_4
+Cload21 q21 0 29.6f
 Xload22 load22 q22 vdd_core 0 sg13g2_inv_4
+Cload22 q22 0 29.6f
 Xload23 load23 q23 vdd_core 0 sg13g2_inv_4
+Cload23 q23 0 29.6f
 Xload24 load24 q24 vdd_core 0 sg13g2_inv_4
+Cload24 q24 0 29.6f
 Xload25 load25 q25 vdd_core 0 sg13g2_inv_4
+Cload25 q25 0 29.6f
 Xload26 load26 q26 vdd_core 0 sg13g2_inv_4
+Cload26 q26 0 29.6f
 Xload27 load27 q27 vdd_core 0 sg13g2_inv_4
+Cload27 q27 0 29.6f
 Xload28 load28 q28 vdd_core 0 sg13g2_inv_4
+Cload28 q28 0 29.6f
 Xload29 load29 q29 vdd_core 0 sg13g2_inv_4
+Cload29 q29 0 29.6f
 Xload30 load30 q30 vdd_core 0 sg13g2_inv_4
+Cload30 q30 0 29.6f
 Xload31 load31 q31 vdd_core 0 sg13g2_inv_4
+Cload31 q31 0 29.6f
 Xload32 load32 q32 vdd_core 0 sg13g2_inv_4
+Cload32 q32 0 29.6f
 Xload33 load33 q33 vdd_core 0 sg13g2_inv_4
+Cload33 q33 0 29.6f
 Xload34 load34 q34 vdd_core 0 sg13g2_inv_4
+Cload34 q34 0 29.6f
 Xload35 load35 q35 vdd_core 0 sg13g2_inv_4
+Cload35 q35 0 29.6f
 Xload36 load36 q36 vdd_core 0 sg13g2_inv_4
+Cload36 q36 0 29.6f
 Xload37 load37 q37 vdd_core 0 sg13g2_inv_4
+Cload37 q37 0 29.6f
 Xload38 load38 q38 vdd_core 0 sg13g2_inv_4
+Cload38 q38 0 29.6f
 Xload39 load39 q39 vdd_core 0 sg13g2_inv_4
+Cload39 q39 0 29.6f
 Xload40 load40 q40 vdd_core 0 sg13g2_inv_4
+Cload40 q40 0 29.6f
 Xload41 load41 q41 vdd_core 0 sg13g2_inv_4
+Cload41 q41 0 29.6f
 Xload42 load42 q42 vdd_core 0 sg13g2_inv_4
+Cload42 q42 0 29.6f
 Xload43 load43 q43 vdd_core 0 sg13g2_inv_4
+Cload43 q43 0 29.6f
 Xload44 load44 q44 vdd_core 0 sg13g2_inv_4
+Cload44 q44 0 29.6f
 Xload45 load45 q45 vdd_core 0 sg13g2_inv_4
+Cload45 q45 0 29.6f
 Xload46 load46 q46 vdd_core 0 sg13g2_inv_4
+Cload46 q46 0 29.6f
 Xload47 load47 q47 vdd_core 0 sg13g2_inv_4
+Cload47 q47 0 29.6f
 Xload48 load48 q48 vdd_core 0 sg13g2_inv_4
+Cload48 q48 0 29.6f
 Xload49 load49 q49 vdd_core 0 sg13g2_inv_4
+Cload49 q49 0 29.6f
 Xload50 load50 q50 vdd_core 0 sg13g2_inv_4
+Cload50 q50 0 29.6f
 Xload51 load51 q51 vdd_core 0 sg13g2_inv_4
+Cload51 q51 0 29.6f
 Xload52 load52 q52 vdd_core 0 sg13g2_inv_4
+Cload52 q52 0 29.6f
 Xload53 load53 q53 vdd_core 0 sg13g2_inv_4
+Cload53 q53 0 29.6f
 Xload54 load54 q54 vdd_core 0 sg13g2_inv_4
+Cload54 q54 0 29.6f
 Xload55 load55 q55 vdd_core 0 sg13g2_inv_4
+Cload55 q55 0 29.6f
 Xload56 load56 q56 vdd_core 0 sg13g2_inv_4
+Cload56 q56 0 29.6f
 Xload57 load57 q57 vdd_core 0 sg13g2_inv_4
+Cload57 q57 0 29.6f
 Xload58 load58 q58 vdd_core 0 sg13g2_inv_4
+Cload58 q58 0 29.6f
 Xload59 load59 q59 vdd_core 0 sg13g2_inv_4
+Cload59 q59 0 29.6f
 Xload60 load60 q60 vdd_core 0 sg13g2_inv_4
+Cload60 q60 0 29.6f
 Xload61 load61 q61 vdd_core 0 sg13g2_inv_4
+Cload61 q61 0 29.6f
 Xload62 load62 q62 vdd_core 0 sg13g2_inv_4
+Cload62 q62 0 29.6f
 Xload63 load63 q63 vdd_core 0 sg13g2_inv_4
+Cload63 q63 0 29.6f
 Xload64 load64 q64 vdd_core 0 sg13g2_inv_4
+Cload64 q64 0 29.6f
 Xload65 load65 q65 vdd_core 0 sg13g2_inv_4
+Cload65 q65 0 29.6f
 Xload66 load66 q66 vdd_core 0 sg13g2_inv_4
+Cload66 q66 0 29.6f
 Xload67 load67 q67 vdd_core 0 sg13g2_inv_4
+Cload67 q67 0 29.6f
 Xload68 load68 q68 vdd_core 0 sg13g2_inv_4
+Cload68 q68 0 29.6f
 Xload69 load69 q69 vdd_core 0 sg13g2_inv_4
+Cload69 q69 0 29.6f
 Xload70 load70 q70 vdd_core 0 sg13g2_inv_4
+Cload70 q70 0 29.6f
 Xload71 load71 q71 vdd_core 0 sg13g2_inv_4
+Cload71 q71 0 29.6f
 Xload72 load72 q72 vdd_core 0 sg13g2_inv_4
+Cload72 q72 0 29.6f
 Xload73 load73 q73 vdd_core 0 sg13g2_inv_4
+Cload73 q73 0 29.6f
 Xload74 load74 q74 vdd_core 0 sg13g2_inv_4
+Cload74 q74 0 29.6f
 Xload75 load75 q75 vdd_core 0 sg13g2_inv_4
+Cload75 q75 0 29.6f
 Xload76 load76 q76 vdd_core 0 sg13g2_inv_4
+Cload76 q76 0 29.6f
 Xload77 load77 q77 vdd_core 0 sg13g2_inv_4
+Cload77 q77 0 29.6f
 Xload78 load78 q78 vdd_core 0 sg13g2_inv_4
+Cload78 q78 0 29.6f
 Xload79 load79 q79 vdd_core 0 sg13g2_inv_4
+Cload79 q79 0 29.6f
 Xload80 load80 q80 vdd_core 0 sg13g2_inv_4
+Cload80 q80 0 29.6f
 Xload81 load81 q81 vdd_core 0 sg13g2_inv_4
+Cload81 q81 0 29.6f
 Xload82 load82 q82 vdd_core 0 sg13g2_inv_4
+Cload82 q82 0 29.6f
 Xload83 load83 q83 vdd_core 0 sg13g2_inv_4
+Cload83 q83 0 29.6f
 Xload84 load84 q84 vdd_core 0 sg13g2_inv_4
+Cload84 q84 0 29.6f
 Xload85 load85 q85 vdd_core 0 sg13g2_inv_4
+Cload85 q85 0 29.6f
 Xload86 load86 q86 vdd_core 0 sg13g2_inv_4
+Cload86 q86 0 29.6f
 Xload87 load87 q87 vdd_core 0 sg13g2_inv_4
+Cload87 q87 0 29.6f
 Xload88 load88 q88 vdd_core 0 sg13g2_inv_4
+Cload88 q88 0 29.6f
 Xload89 load89 q89 vdd_core 0 sg13g2_inv_4
+Cload89 q89 0 29.6f
 Xload90 load90 q90 vdd_core 0 sg13g2_inv_4
+Cload90 q90 0 29.6f
 Xload91 load91 q91 vdd_core 0 sg13g2_inv_4
+Cload91 q91 0 29.6f
 Xload92 load92 q92 vdd_core 0 sg13g2_inv_4
+Cload92 q92 0 29.6f
 Xload93 load93 q93 vdd_core 0 sg13g2_inv_4
+Cload93 q93 0 29.6f
 Xload94 load94 q94 vdd_core 0 sg13g2_inv_4
+Cload94 q94 0 29.6f
 Xload95 load95 q95 vdd_core 0 sg13g2_inv_4
+Cload95 q95 0 29.6f
 Xload96 load96 q96 vdd_core 0 sg13g2_inv_4
+Cload96 q96 0 29.6f
 Xload97 load97 q97 vdd_core 0 sg13g2_inv_4
+Cload97 q97 0 29.6f
 Xload98 load98 q98 vdd_core 0 sg13g2_inv_4
+Cload98 q98 0 29.6f
 Xload99 load99 q99 vdd_core 0 sg13g2_inv_4
+Cload99 q99 0 29.6f
 Xload100 load100 q100 vdd_core 0 sg13g2_inv_4
+Cload100 q100 0 29.6f
 Xload101 load101 q101 vdd_core 0 sg13g2_inv_4
+Cload101 q101 0 29.6f
 Xload102 load102 q102 vdd_core 0 sg13g2_inv_4
+Cload102 q102 0 29.6f
 Xload103 load103 q103 vdd_core 0 sg13g2_inv_4
+Cload103 q103 0 29.6f
 Xload104 load104 q104 vdd_core 0 sg13g2_inv_4
+Cload104 q104 0 29.6f
 Xload105 load105 q105 vdd_core 0 sg13g2_inv_4
+Cload105 q105 0 29.6f
 Xload106 load106 q106 vdd_core 0 sg13g2_inv_4
+Cload106 q106 0 29.6f
 Xload107 load107 q107 vdd_core 0 sg13g2_inv_4
+Cload107 q107 0 29.6f
 Xload108 load108 q108 vdd_core 0 sg13g2_inv_4
+Cload108 q108 0 29.6f
 Xload109 load109 q109 vdd_core 0 sg13g2_inv_4
+Cload109 q109 0 29.6f
 Xload110 load110 q110 vdd_core 0 sg13g2_inv_4
+Cload110 q110 0 29.6f
 Xload111 load111 q111 vdd_core 0 sg13g2_inv_4
+Cload111 q111 0 29.6f
 Xload112 load112 q112 vdd_core 0 sg13g2_inv_4
+Cload112 q112 0 29.6f
 Xload113 load113 q113 vdd_core 0 sg13g2_inv_4
+Cload113 q113 0 29.6f
 Xload114 load114 q114 vdd_core 0 sg13g2_inv_4
+Cload114 q114 0 29.6f
 Xload115 load115 q115 vdd_core 0 sg13g2_inv_4
+Cload115 q115 0 29.6f
 Xload116 load116 q116 vdd_core 0 sg13g2_inv_4
+Cload116 q116 0 29.6f
 Xload117 load117 q117 vdd_core 0 sg13g2_inv_4
+Cload117 q117 0 29.6f
 Xload118 load118 q118 vdd_core 0 sg13g2_inv_4
+Cload118 q118 0 29.6f
 Xload119 load119 q119 vdd_core 0 sg13g2_inv_4
+Cload119 q119 0 29.6f
 Xload120 load120 q120 vdd_core 0 sg13g2_inv_4
+Cload120 q120 0 29.6f
 Xload121 load121 q121 vdd_core 0 sg13g2_inv_4
+Cload121 q121 0 29.6f
 Xload122 load122 q122 vdd_core 0 sg13g2_inv_4
+Cload122 q122 0 29.6f
 Xload123 load123 q123 vdd_core 0 sg13g2_inv_4
+Cload123 q123 0 29.6f
 Xload124 load124 q124 vdd_core 0 sg13g2_inv_4
+Cload124 q124 0 29.6f
 Xload125 load125 q125 vdd_core 0 sg13g2_inv_4
+Cload125 q125 0 29.6f
 Xload126 load126 q126 vdd_core 0 sg13g2_inv_4
+Cload126 q126 0 29.6f
 Xload127 load127 q127 vdd_core 0 sg13g2_inv_4
+Cload127 q127 0 29.6f
 
 * analysis
 .control
@@ -584,30 +713,42 @@ save v(vdd_core) v(strobe1) v(strobe2) v(strobe3) v(strobe4) v(strobe5) v(strobe
 + v(q92) v(q93) v(q94) v(q95) v(q96) v(q97) v(q98) v(q99) v(q100) v(q101) v(q102) v(q103) v(q104)
 + v(q105) v(q106) v(q107) v(q108) v(q109) v(q110) v(q111) v(q112) v(q113) v(q114) v(q115) v(q116)
 + v(q117) v(q118) v(q119) v(q120) v(q121) v(q122) v(q123) v(q124) v(q125) v(q126) v(q127)
-tran 20p 8.5n uic
+tran 20p 11n uic
 
 let half = 0.5 * v(vdd_core)[length(time) - 1]
 let index = vector(length(time))
 let worst = 0
 let decided = 0
 
-* delay from each strobe's second rise to its q's rise; a q that never rises, or that was not low at the
-* strobe, reads as the rest of the run
+* delay from the second strobe's rise to its q's rise and from the third's to q's fall; a q that does
+* not change by the next strobe fall or by the end of the run, or that was not at its old level at the
+* strobe, reads as the whole interval
+let second_end = vecmax(index * (time lt 8n))
+let third_end = length(time) - 1
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64 65 66 67 68 69 70 71 72 73 74 75 76 77 78 79 80 81 82 83 84 85 86 87 88 89 90 91 92 93 94 95 96 97 98 99 100 101 102 103 104 105 106 107 108 109 110 111 112 113 114 115 116 117 118 119 120 121 122 123 124 125 126 127
   let before = vecmax(index * (time gt 5n) * (time lt 7n) * (v(strobe$k) lt half))
   let rise = v(strobe$k)[before + 1] - v(strobe$k)[before]
   let strobe_at = time[before] + (half - v(strobe$k)[before]) / rise * (time[before + 1] - time[before])
-  let low = index * (time gt strobe_at) * (v(q$k) lt half)
-  let last = vecmax(low)
-  let was_low = v(q$k)[before] lt half
-  let rose = (v(q$k)[length(time) - 1] gt half) * was_low
-  let after = last + rose
-  let step = v(q$k)[after] - v(q$k)[last]
+  let last = vecmax(index * (time gt strobe_at) * (time lt 8n) * (v(q$k) lt half))
+  let moved = (v(q$k)[second_end] gt half) * (v(q$k)[before] lt half)
+  let step = v(q$k)[last + moved] - v(q$k)[last]
   let step = step + (step eq 0) * 1e-9
-  let crossing = time[last] + rose * (half - v(q$k)[last]) / step * (time[after] - time[last])
-  let delay = rose * (crossing - strobe_at) + (1 - rose) * (time[length(time) - 1] - strobe_at)
+  let crossing = time[last] + moved * (half - v(q$k)[last]) / step * (time[last + moved] - time[last])
+  let delay = moved * (crossing - strobe_at) + (1 - moved) * (time[second_end] - strobe_at)
   let worst = (delay gt worst) * delay + (delay le worst) * worst
-  let decided = decided + rose
+  let decided = decided + moved
+
+  let before = vecmax(index * (time gt 9n) * (time lt 10.5n) * (v(strobe$k) lt half))
+  let rise = v(strobe$k)[before + 1] - v(strobe$k)[before]
+  let strobe_at = time[before] + (half - v(strobe$k)[before]) / rise * (time[before + 1] - time[before])
+  let last = vecmax(index * (time gt strobe_at) * (v(q$k) gt half))
+  let moved = (v(q$k)[third_end] lt half) * (v(q$k)[before] gt half)
+  let step = v(q$k)[last + moved] - v(q$k)[last]
+  let step = step + (step eq 0) * 1e-9
+  let crossing = time[last] + moved * (half - v(q$k)[last]) / step * (time[last + moved] - time[last])
+  let delay = moved * (crossing - strobe_at) + (1 - moved) * (time[third_end] - strobe_at)
+  let worst = (delay gt worst) * delay + (delay le worst) * worst
+  let decided = decided + moved
 end
 let worst_decision = worst * 1e12
 echo "worst_decision_ps = $&worst_decision"

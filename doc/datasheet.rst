@@ -42,9 +42,9 @@ The code is untrimmed. It rises with vmon, is lower on a slow die and counts the
      - vdd
      - balanced tree of 149 inverting drivers with 128 equal leaves
    * - saff_bank
-     - ``ip/saff_bank.spice``
+     - ``ip/saff.spice``, ``ip/saff_bank.spice``
      - vdd
-     - 127 StrongARM sense amplifiers with 0.5 um NMOS inputs, buffered into an SR latch that holds q through precharge
+     - 127 StrongARM sense amplifiers with 0.8 um NMOS inputs, buffered into an SR latch that holds q through precharge
    * - logic
      - ``rtl/jamb_tap_logic.sv``
      - vdd
@@ -99,7 +99,7 @@ Operation and timing
 
 The code of a cycle is the number of taps whose edge has crossed when the flip-flops sample, so it is the sampling window divided by the stage delay, at most 127. The window runs from the launch at stage 1 to the strobe leaves, plus the flip-flops' aperture, the latest crossing after the leaf that a flip-flop still registers as passed. The window is set by the core rail and does not depend on vmon, while the aperture shrinks as the tap edges get faster. The code sampled at a falling edge is registered at the next rising edge of clk_logic, so a droop that starts just after a launch reaches the code at the second rising edge after it.
 
-The corners are typical (tt, vdd 1.20 V, 27 C), slow (ss, vdd 1.08 V, -20 C, passives wcs) and fast (ff, vdd 1.32 V, 105 C, passives bcs). Unless noted, the tables below come from the clean-clone CI run of 2026-12-23 on commit b73dec7 (``.ci/run``, ``signoff run``), with the drawn line's capacitance-only extraction in the whole circuit and rx, the strobe tree and the flip-flop bank as schematics. Since then the strobe tree is drawn and extracted in every testbench, the flip-flop has a reset-side bleed and the staircase shares the other testbenches' numerics, which together lower the codes by up to 3 LSB near the top of the range; the README's results table gives every row on that circuit, with the staircase's codes.
+The corners are typical (tt, vdd 1.20 V, 27 C), slow (ss, vdd 1.08 V, -20 C, passives wcs) and fast (ff, vdd 1.32 V, 105 C, passives bcs). Unless noted, the tables below come from the clean-clone CI run of 2026-12-23 on commit b73dec7 (``.ci/run``, ``signoff run``), with the drawn line's capacitance-only extraction in the whole circuit and rx, the strobe tree and the flip-flop bank as schematics. Since then the strobe tree and the flip-flop bank are drawn and extracted in every testbench, the flip-flop has a reset-side bleed, a 0.8 um input pair and a 3 um tail, and the staircase shares the other testbenches' numerics, which lowered the codes by up to 3 LSB near the top of the range, and the drawn bank with its wider inputs by up to 6 LSB more. The README's results table gives every row on the fully extracted core, with the staircase's codes.
 
 .. list-table:: Timing at vmon 1.00 V
    :header-rows: 1
@@ -502,7 +502,7 @@ The model and the runs it is fitted to and compared with share the whole-circuit
 Temperature
 -----------
 
-Stage delay of the extracted line with its tap loads at typical process and vdd 1.20 V, at both ends of the temperature range, from short launches in the model testbench (same CI run). The code moves inversely with the stage delay. The window was not simulated at the temperature ends.
+Stage delay of the extracted line with its tap loads at typical process and vdd 1.20 V, at both ends of the temperature range, from short launches in the model testbench (``make model-extras``, run of 2026-12-24 on commit 2e42763, outside CI, the 27 C column from the same run's fit). The code moves inversely with the stage delay. The window was not simulated at the temperature ends.
 
 .. list-table:: Stage delay (ps) at typical process
    :header-rows: 1
@@ -513,25 +513,25 @@ Stage delay of the extracted line with its tap loads at typical process and vdd 
      - 27 C
      - 105 C
    * - 0.80
-     - 145.423
-     - 133.565
-     - 115.735
+     - 153.162
+     - 140.672
+     - 121.933
    * - 1.00
-     - 70.436
-     - 68.843
-     - 65.826
+     - 74.126
+     - 72.460
+     - 69.333
    * - 1.20
-     - 44.359
-     - 44.631
-     - 44.785
+     - 46.854
+     - 47.138
+     - 47.306
 
 
-From 0.80 to 1.00 V the stage is faster hot than cold. At 1.20 V it is 1% slower hot, so the temperature coefficient of the code changes sign just below the top of the range. The slow and fast corners carry their own temperatures (-20 C and 105 C) in the tables above.
+From 0.80 to 1.00 V the stage is faster hot than cold. At 1.20 V it is 1% slower hot than cold, so the temperature coefficient of the code changes sign just below the top of the range. The slow and fast corners carry their own temperatures (-20 C and 105 C) in the tables above.
 
 Mismatch
 --------
 
-Twenty fixed-seed launches of rx and the extracted line with tap loads at 1.00 V and typical, each counting the taps past mid-rail when strobe_root rises, span 1 LSB (specification: 3 LSB at most). The counts have a sigma of 0.470 LSB, and tap 40's launch-to-crossing time a sigma of 7.814 ps (``mismatch``). The model testbench's four short mismatch launches give a stage-delay sigma of 1.238 ps. With independent stages that predicts 7.8 ps at tap 40, as measured, and 0.138 LSB at the code. The counts' larger sigma comes from whole taps, because the 20 counts take two neighbouring values.
+Twenty fixed-seed launches of rx and the extracted line with tap loads at 1.00 V and typical, each counting the taps past mid-rail when strobe_root rises, span 1 LSB (specification: 3 LSB at most). The counts have a sigma of 0.470 LSB, and tap 40's launch-to-crossing time a sigma of 7.814 ps (``mismatch``). The model testbench's four short mismatch launches give a stage-delay sigma of 1.328 ps (``make model-extras``, same run as the temperature table). With independent stages that predicts 8.4 ps at tap 40 and 0.137 LSB at the code. The counts' larger sigma comes from whole taps, because the 20 counts take two neighbouring values.
 
 Duty cycle
 ----------
@@ -678,7 +678,7 @@ A boundary tap whose flip-flop decides late can settle close to the register edg
 
 In reset the code and the held target are both 0, so up and down are low. With the monitored rail dead every tap reads not reached, and the code reads 0 with up asserted for any target above 0.
 
-The logic goes through the kit's stock OpenROAD flow (``syn/flow.sh``, ``syn/config.mk``) with the slow and fast Liberty corners and a 5% derate, with q taken as arriving 4.7 ns after clk_logic. The figures below come from the clean-clone CI run of 2026-12-24 on commit 0222bf4. The SDC requires code within 1.5 ns and the flags within 2.5 ns of the rising edge at the clk_logic pin, including the clock tree. Synthesis would fold the Gray decode into a chain of six XOR gates, so each XOR of the decode is a kept cell, and the compare decodes the register on its own so that it loads no output net. The ports are not buffered and the clock tree is built of buf_16 cells, 0.26 ns from clk_logic to the registers at the slow corner. Outputs may change more than once before they settle, so a controller samples them on the next rising edge of clk_logic. Testbenches read them 3.0 ns after the rising edge of clk_in, about 2.8 ns after clk_logic.
+The logic goes through the kit's stock OpenROAD flow (``syn/flow.sh``, ``syn/config.mk``) with the slow and fast Liberty corners and a 5% derate, with q taken as arriving 4.9 ns after clk_logic with a 0.25 ns edge, from the latest strobe leaf at slow and vmon 0.80 V (4.399 ns after clk_logic) and the bank's decision into the heaviest q load of the routed logic (451 ps). The figures below come from the clean-clone CI run of 2026-12-24 on commit 0222bf4. The SDC requires code within 1.5 ns and the flags within 2.5 ns of the rising edge at the clk_logic pin, including the clock tree. Synthesis would fold the Gray decode into a chain of six XOR gates, so each XOR of the decode is a kept cell, and the compare decodes the register on its own so that it loads no output net. The ports are not buffered and the clock tree is built of buf_16 cells, 0.26 ns from clk_logic to the registers at the slow corner. Outputs may change more than once before they settle, so a controller samples them on the next rising edge of clk_logic. Testbenches read them 3.0 ns after the rising edge of clk_in, about 2.8 ns after clk_logic.
 
 .. list-table::
    :header-rows: 1
@@ -733,7 +733,9 @@ The line is drawn by ``layout/line.py`` (gdstk) as 128 units of 7.20 um pitch in
 .. image:: line_layout.png
    :alt: drawn line
 
-The strobe tree is drawn by ``layout/strobe.py`` over the bank, with its 147 drivers in a band of 7.80 um beyond each row of flip-flop cells and its wires on Metal3 and Metal4, every branch split at its midpoint. It has no DRC error and its LVS matches (294 devices, ``signoff/strobe.toml``). Its extracted wiring is 436 fF, of which the two row nets carry 50 fF each, the 16 group nets 11 fF each and the 128 leaf stubs 0.8 fF each. The leaves lie within 1.38 ps of each other at slow and 0.92 ps at typical on the bank's schematic, and the tree's insertion from strobe_root is 254 ps at slow. The flip-flop bank's drawing (``layout/saff_bank.py``) is not complete. The core, with the bank's cells in place, is 467.4 by 44.0 um (20580 um²). The routed logic holds 503 cells of 5541 um² in a die of 168.7 by 168.7 um (32% of its core used).
+The strobe tree is drawn by ``layout/strobe.py`` over the bank, with its 147 drivers in a band of 7.80 um beyond each row of flip-flop cells and its wires on Metal3 and Metal4, every branch split at its midpoint. It has no DRC error and its LVS matches (294 devices, ``signoff/strobe.toml``). Its extracted wiring is 436 fF, of which the two row nets carry 50 fF each, the 16 group nets 11 fF each and the 128 leaf stubs 0.8 fF each. On the extracted bank the leaves lie within 1.43 ps of each other at slow and 0.88 ps at typical, and the tree's insertion from strobe_root is 263 ps at slow (``leaf_skew``).
+
+The flip-flop bank is drawn by ``layout/saff_bank.py`` as two rows of 64 cells of 7.2 by 9.12 um, one row on each side of the line with every flip-flop over its own stage's taps, and the dummy of leaf 128 at the end of the second row with its inputs tied off. Each cell holds the 24 devices of ``ip/saff.spice``. The sense amplifier, the set and reset inverters and the q driver sit between the vss and vdd rails, and the set_bar inverter and the keeper in a band beyond the vdd rail. set_b runs on Metal3 and reset_b on Metal2, 0.9 um apart, to keep the latch's outputs light. The bank and the single flip-flop have no DRC error and match in LVS (``signoff/saff_bank.toml``). The extraction puts 1.67 fF of wiring on set_b, 1.79 fF on reset_b and about 0.35 fF on each tap. The merged core has no DRC error in the kit's deck without its density rules, which belong to the chip's fill, and the kit's antenna deck finds no item on the line, the tree or the bank (``make antenna``). The core is 467.4 by 47.15 um (22038 um²). The routed logic holds 503 cells of 5541 um² in a die of 168.7 by 168.7 um (32% of its core used).
 
 .. image:: core_layout.png
    :alt: drawn core
@@ -763,6 +765,6 @@ The rail is about 5 mV higher at the strobe than at the launch. The slow and fas
 Unmet and open items
 --------------------
 
-Every binding row of the specification is met at every corner it names, with the line and the strobe tree extracted (``SIGNOFF PASS`` for ``signoff/jamb_tap.toml`` and ``signoff/line.toml`` in the CI run that the README names). ``signoff/pending`` holds the items that are not met, each with its figure: the bank's incomplete drawing and its own decision row (311 ps at slow on the schematic against 300 ps), the tree's skew row, met on the bank's schematic only, and the flip-flop's static boundary case at the slow crossings, with three recorded attempts.
+Every binding row of the specification is met at every corner it names, with the line, the strobe tree and the flip-flop bank extracted (``SIGNOFF PASS`` for ``signoff/jamb_tap.toml``, ``signoff/line.toml`` and ``signoff/strobe.toml`` in the CI run that the README names). ``signoff/pending`` holds the items that are not met, each with its figure and three recorded attempts: the bank's own decision row (451.2 ps at slow on the extraction with the heaviest routed q load, against 300 ps) and the flip-flop's static boundary case, in which the flip-flop's systematic offset exceeds the case's 10 mV at 20 of the 21 crossings.
 
-Not done yet: the flip-flop bank's drawing is incomplete and rx is not drawn, so the macro's layout is not complete. The extractions are capacitance only, so rail resistance is covered by hand sizing (5.5 mV on vmon at the peak current). The slow and fast corners were not run on the continuous ramp or the duty-cycle check. The jitter figures are estimates from ``.noise``.
+Not done yet: rx is not drawn, so the macro's layout is not complete. The extractions are capacitance only, so rail resistance is covered by hand sizing (5.5 mV on vmon at the peak current). The slow and fast corners were not run on the continuous ramp or the duty-cycle check. The jitter figures are estimates from ``.noise``.

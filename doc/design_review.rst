@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and again after the first cut changed the strobe tree, the flip-flop latch and the clear delay. Each finding below names its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The first ten come from the review of the plan, 11 to 18 from the review of the changed plan, 19 to 21 from the review of the first whole circuit, read as netlists and as waveforms of a clean-clone CI run, 22 to 25 from the review of the drawn line and of the plan for the drawn core, and 26 to 29 from the review of the drawn strobe tree, in which the routed logic was simulated at gate level with the flow's own delays.
+The plan was reviewed before design work by reviewers who had no part in it, and again after the first cut changed the strobe tree, the flip-flop latch and the clear delay. Each finding below names its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The first ten come from the review of the plan, 11 to 18 from the review of the changed plan, 19 to 21 from the review of the first whole circuit, read as netlists and as waveforms of a clean-clone CI run, 22 to 25 from the review of the drawn line and of the plan for the drawn core, 26 to 29 from the review of the drawn strobe tree, in which the routed logic was simulated at gate level with the flow's own delays, and 30 and 31 from the review of the plan as changed for the drawn flip-flop bank (taller cells, wider inputs, no NAND latch), run on the extracted bank.
 
 .. list-table::
    :header-rows: 1
@@ -187,6 +187,20 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - serious for sign-off
      - a gate-level testbench of the routed netlist with the flow's delays from its SPEF at the slow and fast Liberty, q[k] swept in 20 ps steps from the SDC's q arrival to past the next register edge for every k and both directions, and two adjacent taps likewise
      - ``late_tap`` in CI, which fails when a path it checks has no delay; the binary encoder and the bin ^ (bin >> 1) encoder (``tests/faults/logic_gray_from_binary.patch``) are planted faults that must fail it
+   * - 30
+     - q's arrival is timed with a quarter of its load
+     - the bank's testbench and the SDC's q arrival took one inv_4 (10.55 fF at the slow Liberty) on q, while the routed logic puts 8.3 to 40.2 fF on it (pins and routed wire, median 23.1 fF). With 29.6 fF added on every q the extracted bank decides in 433.7 ps at slow instead of 373.6 ps, so q is valid 4.833 ns after clk_logic against the SDC's 4.8 ns, and q's edge takes 209 ps against the SDC's 0.1 ns. The logic still meets setup (1.654 ns on the worst q path)
+     - medium
+     - the bank's testbench loads every q with the heaviest routed load (the inv_4 and 29.6 fF); the SDC takes q 4.9 ns after clk_logic with a 0.25 ns edge. The wire from the bank to the logic is not known until the macro is placed, and the whole-circuit testbenches keep one inv_4, since q's load does not move the code
+     - ``bank_decision`` (``signoff/saff_bank.toml``, 451.2 ps at slow, open); the flow's setup slack (``logic_setup_slack``)
+   * - 31
+     - The bank's testbench times only a rising q
+     - one extracted flip-flop at slow with 40 fF on q turns q in 427.9 ps rising and 446.4 ps falling, so the 0.95 um pull-down is the slower side and the worst decision was not measured
+     - minor
+     - the testbench strobes a third time with the taps reversed and times q's fall as well as its rise
+     - ``bank_decision``
+
+The review of the changed bank plan could not check the coupling between the strobe tree's Metal4 and reset_b's Metal2, which overlap in 72 of the 127 cells by up to 0.78 um² (about 18 aF of plate capacitance each, plus fringe) and which neither block's extraction holds, nor the boundary sweep on the drawn flip-flop.
 
 Budget after the first cut
 --------------------------

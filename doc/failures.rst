@@ -147,3 +147,9 @@ Model read high against the extracted bank
 ------------------------------------------
 
 With the bank extracted, the model testbench read up to 3 LSB above the whole-core cycles at fast (111 against 108 at 1.20 V), against its 2 LSB. The launches that fit the model load each tap with the flip-flop devices that touch it, and those carried none of the bank's tap wiring, about 0.35 fF a tap, so the line in the launches ran 1.9% faster than under the whole idle bank (``make tap-load-check``, typical). Adding the extracted capacitors on inp and inn alone overshot by 1.7%, because the schematic devices keep the kit's pre-layout allowance on their overlap capacitance, which the extracted devices drop. The tap load now takes the capacitors on inp and inn from the flip-flop's extraction and its devices run with pre_layout=0: 72.464 ps a stage against 72.476 ps under the whole bank, and the model agrees with the whole core to 0 LSB at slow and fast (runs of 2026-12-24 outside CI).
+
+Bank testbench loaded q too lightly
+-----------------------------------
+
+The bank's testbench loaded each q with one inv_4, 10.55 fF at the slow Liberty, and timed only q's rise. The routed logic puts 8.3 to 40.2 fF on q (pin capacitance and routed wire, median 23.1 fF), and the 0.95 um pull-down is the slower side at that load: one extracted flip-flop at slow turned q in 367 ps rising and 365 ps falling with the inv_4, and in 428 ps rising and 446 ps falling with 40 fF. The SDC's q arrival of 4.8 ns, taken from the lighter load, was 33 ps early. The testbench now puts the heaviest load on every q (the inv_4 and 29.6 fF) and times q's rise for a passed tap and its fall for a reversed one: 451.2 ps at slow, 282.8 ps at typical and 207.5 ps at fast (2026-12-24). The SDC takes q 4.9 ns after clk_logic with a 0.25 ns edge. The whole-circuit testbenches keep one inv_4 on each q, because the code is fixed at the strobe and q's load moves only q's arrival.
+

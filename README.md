@@ -23,49 +23,52 @@ The core is 467.4 um by 47.15 um (22038 um², `make core-plot`), of which the li
 
 ## Results
 
-The rows of `signoff/jamb_tap.toml` are judged on the whole circuit with the drawn line's and the drawn strobe tree's capacitance-only extractions in place of their schematics. rx and the flip-flop bank are schematics, and the logic is its RTL in the whole-circuit testbenches and its routed netlist in the power and late-tap testbenches. The figures come from the clean-clone CI run of 2026-12-24 on commit 0222bf4 (`.ci/run`), with the Gray encoder, beside those of the clean-clone CI run of 2026-12-23 on commit fc67c90, with the binary encoder it replaced. The reference manual is `doc/datasheet.rst`.
+The rows of `signoff/jamb_tap.toml` are judged on the whole circuit with the capacitance-only extractions of the drawn line, strobe tree and flip-flop bank in place of their schematics. rx is a schematic, and the logic is its RTL in the whole-circuit testbenches and its routed netlist in the power and late-tap testbenches. The figures come from the clean-clone CI run of 2026-12-24 on commit 2e42763 (`.ci/run`), beside those of the clean-clone CI run of 2026-12-24 on commit 0222bf4, with the line and the tree extracted and the bank a schematic of 0.5 um inputs. The reference manual is `doc/datasheet.rst`.
 
-| Row | Limit | Gray encoder: typical | slow | fast | Binary encoder: typical | slow | fast | Testbench |
+| Row | Limit | Whole core extracted: typical | slow | fast | Line and tree extracted: typical | slow | fast | Testbench |
 |---|---|---|---|---|---|---|---|---|
 | staircase_monotonic (reversed pairs) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | staircase |
-| step_width (widest step, 0.85 to 1.20 V) | 30 mV max | 7.667 mV | 8.527 mV | 6.762 mV | 7.667 mV | 8.527 mV | 6.762 mV | transfer |
-| slow_separation at 1.00 V, 27 C | 4 LSB min | 14 LSB | | | 14 LSB | | | separation |
-| fast_separation at 1.00 V, 27 C | 4 LSB min | 18 LSB | | | 18 LSB | | | separation |
+| step_width (widest step, 0.85 to 1.20 V) | 30 mV max | 7.801 mV | 8.909 mV | 7.125 mV | 7.667 mV | 8.527 mV | 6.762 mV | transfer |
+| slow_separation at 1.00 V, 27 C | 4 LSB min | 13 LSB | | | 14 LSB | | | separation |
+| fast_separation at 1.00 V, 27 C | 4 LSB min | 17 LSB | | | 18 LSB | | | separation |
 | droop_latency (rising edges) | 2 max | 1 | 1 | 1 | 1 | 1 | 1 | staircase |
 | mismatch_span, 20 seeds at 1.00 V | 3 LSB max | 1 LSB | | | 1 LSB | | | mismatch |
-| power, both rails with the routed logic | 3 mW max | 1.502 mW | | | 1.373 mW | | | power |
-| model_agreement (model against whole-core cycles at the five staircase levels) | 2 LSB max | 0 LSB | 1 LSB | 1 LSB | 0 LSB | 1 LSB | 1 LSB | model |
-| midscale_typical (code at 1.00 V) | 48 to 80 | 59 | | | 59 | | | staircase |
+| power, both rails with the routed logic | 3 mW max | 1.712 mW | | | 1.502 mW | | | power |
+| model_agreement (model against whole-core cycles at the five staircase levels) | 2 LSB max | 1 LSB | 0 LSB | 0 LSB | 0 LSB | 1 LSB | 1 LSB | model |
+| midscale_typical (code at 1.00 V) | 48 to 80 | 56 | | | 59 | | | staircase |
 | flag_every_corner (wrong flags) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | staircase |
 | logic_bench (failed checks) | 0 | 0 | | | 0 | | | logic_bench |
 | logic_reset (unknown outputs) | 0 | 0 | | | 0 | | | logic_reset |
-| logic_setup_slack, slow and fast Liberty, 5% derate | 0 ns min | 0.083 ns | | | 0.370 ns | | | logic_flow |
-| logic_hold_slack, slow and fast Liberty, 5% derate | 0 ns min | 0.162 ns | | | 0.075 ns | | | logic_flow |
+| logic_setup_slack, slow and fast Liberty, 5% derate | 0 ns min | 0.083 ns | | | 0.083 ns | | | logic_flow |
+| logic_hold_slack, slow and fast Liberty, 5% derate | 0 ns min | 0.162 ns | | | 0.162 ns | | | logic_flow |
 | logic_route (detailed-route violations) | 0 | 0 | | | 0 | | | logic_flow |
-| fine_step_model (stretch, widest step below 1.00 V, model) | 10 mV max | 7.714 mV | | | 7.714 mV | | | model |
+| fine_step_model (stretch, widest step below 1.00 V, model) | 10 mV max | 8.104 mV | | | 7.714 mV | | | model |
 | dead_rail (cycles at vmon 0 V after reset not reading 0 with up) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | staircase |
-| late_tap_codes (codes more than 1 LSB from both end states, slow and fast Liberty) | 0 | 0 | | | 5933 | | | late_tap |
-| late_tap_flags (reads whose flags disagree with the code and the held target) | 0 | 0 | | | 21692 | | | late_tap |
-| stage_uniformity (`signoff/line.toml`, widest stage above the mean) | 10% max | 1.147% | 1.497% | 2.059% | 1.147% | 1.497% | 2.059% | line_delay |
-| leaf_skew (`signoff/strobe.toml`, extracted tree on the bank's schematic) | 10 ps max | 0.921 ps | 1.380 ps | 0.610 ps | 0.921 ps | 1.380 ps | 0.610 ps | leaf_skew |
+| late_tap_codes (codes more than 1 LSB from both end states, slow and fast Liberty) | 0 | 0 | | | 0 | | | late_tap |
+| late_tap_flags (reads whose flags disagree with the code and the held target) | 0 | 0 | | | 0 | | | late_tap |
+| stage_uniformity (`signoff/line.toml`, widest stage above the mean) | 10% max | 2.059% | 1.291% | 1.085% | 1.147% | 1.497% | 2.059% | line_delay |
+| leaf_skew (`signoff/strobe.toml`, extracted tree on the bank) | 10 ps max | 0.877 ps | 1.431 ps | 0.628 ps | 0.921 ps | 1.380 ps | 0.610 ps | leaf_skew |
+| bank_decision (`signoff/saff_bank.toml`, strobe to q rising for a passed tap at 0.80 V and falling for a reversed one, heaviest routed q load) | 300 ps max | 282.8 ps | 451.2 ps | 207.5 ps | 192 ps | 311 ps | 133 ps | bank_decision |
 
-The binary encoder's late-tap figures come from the late-tap testbench run outside CI on a flow of that encoder's RTL and flow set-up (run of 2026-12-24, `doc/failures.rst`), since that testbench did not exist at the time. Both setup slacks are read at the slow Liberty, where the Gray encoder's limit is now the code's 1.5 ns after the register edge rather than q's arrival. Power rose by 0.129 mW on the core rail with the new routed logic, mostly in its clock tree of buf_16 cells.
+The bank's row is open (`signoff/pending`). Its line-and-tree figures are the schematic bank's of 2026-12-23, outside CI, timing q's rise only with one inv_4 on q. Every other row is met at every corner it names, and `signoff/jamb_tap.toml`, `signoff/line.toml` and `signoff/strobe.toml` end `SIGNOFF PASS`.
 
-Codes of the staircase, one cycle each, registered by the logic in d_cosim and read 3.0 ns after each rising edge of clk_in (same CI run, identical to the run on fc67c90). The two cycles with vmon at 0 V after reset read 0 with up asserted at every corner.
+Between the two runs the flip-flop's input pair went from 0.5 to 0.8 um, its tail from 2 to 3 um and its set and reset PMOS from 0.5 to 1.0 um (`doc/failures.rst`), and the bank was drawn. Each tap carries about 0.3 fF more gate and 0.35 fF of the bank's wiring, so the line runs at 72.5 ps a stage at 1.00 V typical and the codes drop by 1 to 6 LSB. Power rose by 0.21 mW, most of it on the core rail in the wider flip-flops and the bank's wiring. The launch testbenches load each tap with the flip-flop devices that touch it and the capacitors that the flip-flop's extraction puts on its taps, which gives the whole extracted bank's stage delay within 0.017% on the mean and 0.314% on the widest stage (`make tap-load-check`, typical, 2026-12-24).
+
+Codes of the staircase, one cycle each, registered by the logic in d_cosim and read 3.0 ns after each rising edge of clk_in (same CI run). The two cycles with vmon at 0 V after reset read 0 with up asserted at every corner.
 
 | Rail (V) | 0 | 0 | 0.80 | 0.85 | 0.95 | 1.05 | 1.20 | 1.05 | 1.05, droop | 1.00 | 1.00 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 0 | 0 | 31 | 37 | 51 | 66 | 90 | 66 | 59 | 59 | 59 |
-| slow | 0 | 0 | 19 | 24 | 37 | 51 | 72 | 51 | 44 | 44 | 44 |
-| fast | 0 | 0 | 49 | 57 | 72 | 88 | 114 | 88 | 81 | 80 | 80 |
+| typical | 0 | 0 | 29 | 36 | 49 | 63 | 85 | 63 | 56 | 56 | 56 |
+| slow | 0 | 0 | 18 | 23 | 35 | 48 | 69 | 48 | 42 | 42 | 42 |
+| fast | 0 | 0 | 47 | 54 | 69 | 84 | 108 | 84 | 77 | 76 | 76 |
 
-On the extracted tree the leaves lie within 0.93 ps of each other at typical (the transfer testbench's whole-core cycle), and they rise about 50 ps sooner after the launch than on the schematic tree with its estimated wire loads (window 3.969 ns against 4.022 ns), which lowers the codes by about 1 LSB.
+Seven planted faults are caught in the same run. Flip-flop inputs wired crossed in the schematic and the drawing alike (`tests/faults/saff_inputs_crossed.patch`) and the strobe root's second inverter gated from the wrong phase (`tests/faults/strobe_root_phase.patch`) fail slow_separation. A majority term dropped from the bubble filter (`tests/faults/logic_majority_term_dropped.patch`) fails logic_bench. The binary encoder (`tests/faults/logic_binary_encoder.patch`) and a Gray code formed from it as bin ^ (bin >> 1) (`tests/faults/logic_gray_from_binary.patch`) fail late_tap_codes while both pass logic_bench. A via left out of the line's unit (`tests/faults/line_i_via_missing.patch`) fails the line's LVS in `signoff/line.toml`, and a via left out between the q pull-down and q in the flip-flop (`tests/faults/saff_drive_n_via_missing.patch`) fails the bank's LVS in `signoff/saff_bank.toml`.
 
-Five planted faults are caught in the same run: flip-flop inputs wired crossed (`tests/faults/saff_inputs_crossed.patch`) and the strobe root's second inverter gated from the wrong phase (`tests/faults/strobe_root_phase.patch`) fail slow_separation, a majority term dropped from the bubble filter (`tests/faults/logic_majority_term_dropped.patch`) fails logic_bench with 11241 failed checks, and the binary encoder (`tests/faults/logic_binary_encoder.patch`) and a Gray code formed from it as bin ^ (bin >> 1) (`tests/faults/logic_gray_from_binary.patch`) fail late_tap_codes with 5271 and 5719 wrong codes, while both pass logic_bench. A via left out of the line's unit (`tests/faults/line_i_via_missing.patch`) fails the line's LVS in `signoff/line.toml`.
+The SDC takes q 4.9 ns after clk_logic with a 0.25 ns edge. At slow and vmon 0.80 V the latest strobe leaf rises 4.399 ns after clk_logic (model testbench, whole-core cycle, run of 2026-12-24 outside CI) and the bank turns q within 451 ps of it into the heaviest q load of the routed logic, so q is valid 4.850 ns after clk_logic.
 
 ### A late boundary tap
 
-At the slow corner and vmon 0.80 V the boundary tap's flip-flop can decide long after its strobe leaf. `make boundary-sweep` (outside CI, run of 2026-12-23) swept the launch in 1 ps steps across tap 18 and found the flip-flop deciding up to 1882 ps after its leaf, with q settled 1.988 ns before the next register edge, and a hand run of one step decided 2171 ps after its leaf, q settled 1.474 ns before the edge, about 6.5 ns after the rising edge of clk_in. The late-tap testbench (`late_tap`, in CI) simulates the routed logic in Icarus with the flow's delays at the slow and fast Liberty. For every k from 1 to 127 and both directions, with taps 1 to k-1 passed, q[k] flips at times from 4.70 to 9.00 ns after the rising edge of clk_logic in 20 ps steps, which covers that settle time and runs past the next register edge, and taps k and k+1 are swept together the same way. In the same CI run it read 437184 codes without a wrong one: a single late tap registered k-1 or k, two adjacent late taps a code at most 1 LSB from both end states, and up and down always agreed with the code read. OpenSTA gives 1.417 ns from clk_logic to the code and 2.294 ns to the flags at the slow Liberty with 5% derate, and the testbench saw the last change 1.337 and 2.172 ns after the edge. Its CPU time is 22 s.
+At the slow corner and vmon 0.80 V the boundary tap's flip-flop can decide long after its strobe leaf. `make boundary-sweep` (outside CI, run of 2026-12-23) swept the launch in 1 ps steps across tap 18 and found the flip-flop deciding up to 1882 ps after its leaf, with q settled 1.988 ns before the next register edge, and a hand run of one step decided 2171 ps after its leaf, q settled 1.474 ns before the edge, about 6.5 ns after the rising edge of clk_in. Both were run on the flip-flop's schematic with 0.5 um inputs, and the sweep has not been run on the drawn flip-flop. The late-tap testbench (`late_tap`, in CI) simulates the routed logic in Icarus with the flow's delays at the slow and fast Liberty. For every k from 1 to 127 and both directions, with taps 1 to k-1 passed, q[k] flips at times from 4.70 to 9.00 ns after the rising edge of clk_logic in 20 ps steps, which covers that settle time and runs past the next register edge, and taps k and k+1 are swept together the same way. In the same CI run it read 437184 codes without a wrong one: a single late tap registered k-1 or k, two adjacent late taps a code at most 1 LSB from both end states, and up and down always agreed with the code read. OpenSTA gives 1.417 ns from clk_logic to the code and 2.294 ns to the flags at the slow Liberty with 5% derate, and the testbench saw the last change 1.337 and 2.172 ns after the edge. Its CPU time is 22 s.
 
 ### CPU time
 
@@ -93,7 +96,7 @@ These cuts were made. With an XSPICE device in the deck ngspice lowers its trunc
 
 | Item | State |
 |---|---|
-| saff_bank:spec:bank_decision | the bank's own row, a passed tap decided within 300 ps of its strobe at vmon 0.80 V, reads 373.6 ps at slow on the extracted bank (met at typical and fast), with three recorded attempts |
+| saff_bank:spec:bank_decision | the bank's own row, q turned within 300 ps of the strobe at vmon 0.80 V with the heaviest routed q load, reads 451.2 ps at slow on the extracted bank (met at typical and fast), with three recorded attempts |
 | crossing_saff_static_boundary | the flip-flop's static boundary case, inputs 10 mV apart, fails at 20 of the 21 crossings because the flip-flop's systematic offset exceeds 10 mV, with three recorded attempts |
 
 Run records outside CI (crossings of the specification's ranges, stage-delay tables, droop phases) are in `doc/runs.md`.
