@@ -210,6 +210,15 @@ logic-reset:
 	bash tests/logic/run.sh logic_reset $(LOGIC_OUT)
 	grep -q '^unknown_outputs = 0$$' $(LOGIC_OUT)/logic_reset.log
 
+# The planted faults of the analog blocks: one whole-core cycle at typical and 1.00 V must read a code
+# inside midscale_typical's band, which costs a third of the separation testbench's three cycles.
+.PHONY: fault-core-code
+fault-core-code: deps rtl layout
+	signoff sim $(CONFIG) core_code --corner typical --out build/fault_core_code > build/fault_core_code.log 2>&1 || { cat build/fault_core_code.log; exit 1; }
+	@code=$$(sed -n 's/.*core_code=\([0-9]*\).*/\1/p' build/fault_core_code.log | head -1); \
+	echo "core code $$code"; \
+	[ -n "$$code" ] && [ $$code -ge 48 ] && [ $$code -le 80 ] || { echo "core code out of the midscale band"; exit 1; }
+
 # the model at one corner while working, and the datasheet's plots from the last sign-off run
 .PHONY: model model-extras plots
 MODEL_CORNER ?= typical

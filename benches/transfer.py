@@ -20,10 +20,11 @@ CORE_POINTS = [1.05]
 # follows the tap's slew, which follows the stage delay.
 APERTURE_POINTS = [0.85, 1.00, 1.20]
 WIDEST_AT = 1.00
-# the slow corner's strobe leaf rises near 4.7 ns after the clock edge, and its decisions are read 1 ns later
-CYCLE_STOP = spice.FIRST_EDGE + 6.0e-9
-# long enough for every tap whose step lies in the range to cross at the lower bracketing point
-LAUNCH_STOP = spice.FIRST_EDGE + 6.5e-9
+# the slow corner's strobe leaf rises near 4.5 ns after the clock edge, and its decisions are read 1 ns later
+CYCLE_STOP = spice.FIRST_EDGE + 5.7e-9
+# Long enough for every tap whose step lies in the range to cross at the lower bracketing point: the
+# stage delay changes by under 20% between neighbouring rail points, and the window is about 4 ns.
+LAUNCH_STOP = spice.FIRST_EDGE + 5.5e-9
 
 # recorded edges, from their 50% crossing
 EDGE_BEFORE = 0.4e-9
