@@ -531,7 +531,7 @@ From 0.80 to 1.00 V the stage is faster hot than cold. At 1.20 V it is 1% slower
 Mismatch
 --------
 
-Twenty fixed-seed launches of rx and the extracted line with tap loads at 1.00 V and typical, each counting the taps past mid-rail when strobe_root rises, span 1 LSB (specification: 3 LSB at most). The counts have a sigma of 0.470 LSB, and tap 40's launch-to-crossing time a sigma of 7.814 ps (``mismatch``). The model testbench's four short mismatch launches give a stage-delay sigma of 1.328 ps (``make model-extras``, same run as the temperature table). With independent stages that predicts 8.4 ps at tap 40 and 0.137 LSB at the code. The counts' larger sigma comes from whole taps, because the 20 counts take two neighbouring values.
+Twenty fixed-seed launches of rx and the extracted line with tap loads at 1.00 V and typical, each counting the taps past mid-rail when strobe_root rises, span 1 LSB (specification: 3 LSB at most). The counts have a sigma of 0.444 LSB, and tap 40's launch-to-crossing time a sigma of 8.174 ps (``mismatch``, CI run that the README names). The model testbench's four short mismatch launches give a stage-delay sigma of 1.328 ps (``make model-extras``, same run as the temperature table). With independent stages that predicts 8.4 ps at tap 40, near the 8.174 ps measured, and 0.137 LSB at the code. The counts' larger sigma comes from whole taps, because the 20 counts take two neighbouring values.
 
 Duty cycle
 ----------
@@ -733,7 +733,7 @@ The line is drawn by ``layout/line.py`` (gdstk) as 128 units of 7.20 um pitch in
 .. image:: line_layout.png
    :alt: drawn line
 
-The strobe tree is drawn by ``layout/strobe.py`` over the bank, with its 147 drivers in a band of 7.80 um beyond each row of flip-flop cells and its wires on Metal3 and Metal4, every branch split at its midpoint. It has no DRC error and its LVS matches (294 devices, ``signoff/strobe.toml``). Its extracted wiring is 436 fF, of which the two row nets carry 50 fF each, the 16 group nets 11 fF each and the 128 leaf stubs 0.8 fF each. On the extracted bank the leaves lie within 1.43 ps of each other at slow and 0.88 ps at typical, and the tree's insertion from strobe_root is 263 ps at slow (``leaf_skew``).
+The strobe tree is drawn by ``layout/strobe.py`` over the bank, with its 147 drivers in a band of 7.80 um beyond each row of flip-flop cells and its wires on Metal3 and Metal4, every branch split at its midpoint. It has no DRC error and its LVS matches (294 devices, ``signoff/strobe.toml``). Its extracted wiring is 436 fF, of which the two row nets carry 50 fF each, the 16 group nets 11 fF each and the 128 leaf stubs 0.8 fF each. On the extracted bank the leaves lie within 1.557 ps of each other at slow, 0.999 ps at typical and 0.649 ps at fast, and the tree's insertion from strobe_root is 263 ps at slow (``leaf_skew``, CI run that the README names).
 
 The flip-flop bank is drawn by ``layout/saff_bank.py`` as two rows of 64 cells of 7.2 by 9.12 um, one row on each side of the line with every flip-flop over its own stage's taps, and the dummy of leaf 128 at the end of the second row with its inputs tied off. Each cell holds the 24 devices of ``ip/saff.spice``. The sense amplifier, the set and reset inverters and the q driver sit between the vss and vdd rails, and the set_bar inverter and the keeper in a band beyond the vdd rail. set_b runs on Metal3 and reset_b on Metal2, 0.9 um apart, to keep the latch's outputs light. The bank and the single flip-flop have no DRC error and match in LVS (``signoff/saff_bank.toml``). The extraction puts 1.67 fF of wiring on set_b, 1.79 fF on reset_b and about 0.35 fF on each tap. The merged core has no DRC error in the kit's deck without its density rules, which belong to the chip's fill, and the kit's antenna deck finds no item on the line, the tree or the bank (``make antenna``). The core is 467.4 by 47.15 um (22038 um²). The routed logic holds 503 cells of 5541 um² in a die of 168.7 by 168.7 um (32% of its core used).
 

@@ -23,12 +23,12 @@ The core is 467.4 um by 47.15 um (22038 um², `make core-plot`), of which the li
 
 ## Results
 
-The rows of `signoff/jamb_tap.toml` are judged on the whole circuit with the capacitance-only extractions of the drawn line, strobe tree and flip-flop bank in place of their schematics. rx is a schematic, and the logic is its RTL in the whole-circuit testbenches and its routed netlist in the power and late-tap testbenches. The figures come from the clean-clone CI run of 2026-12-24 on commit 2e42763 (`.ci/run`), beside those of the clean-clone CI run of 2026-12-24 on commit 0222bf4, with the line and the tree extracted and the bank a schematic of 0.5 um inputs. The reference manual is `doc/datasheet.rst`.
+The rows of `signoff/jamb_tap.toml` are judged on the whole circuit with the capacitance-only extractions of the drawn line, strobe tree and flip-flop bank in place of their schematics. rx is a schematic, and the logic is its RTL in the whole-circuit testbenches and its routed netlist in the power and late-tap testbenches. The figures come from the clean-clone CI run of 2026-12-24 on commit e0d475b (`.ci/run`), beside those of the clean-clone CI run of 2026-12-24 on commit 0222bf4, with the line and the tree extracted and the bank a schematic of 0.5 um inputs. The reference manual is `doc/datasheet.rst`.
 
 | Row | Limit | Whole core extracted: typical | slow | fast | Line and tree extracted: typical | slow | fast | Testbench |
 |---|---|---|---|---|---|---|---|---|
 | staircase_monotonic (reversed pairs) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | staircase |
-| step_width (widest step, 0.85 to 1.20 V) | 30 mV max | 7.801 mV | 8.909 mV | 7.125 mV | 7.667 mV | 8.527 mV | 6.762 mV | transfer |
+| step_width (widest step, 0.85 to 1.20 V) | 30 mV max | 7.805 mV | 8.909 mV | 7.125 mV | 7.667 mV | 8.527 mV | 6.762 mV | transfer |
 | slow_separation at 1.00 V, 27 C | 4 LSB min | 13 LSB | | | 14 LSB | | | separation |
 | fast_separation at 1.00 V, 27 C | 4 LSB min | 17 LSB | | | 18 LSB | | | separation |
 | droop_latency (rising edges) | 2 max | 1 | 1 | 1 | 1 | 1 | 1 | staircase |
@@ -42,12 +42,12 @@ The rows of `signoff/jamb_tap.toml` are judged on the whole circuit with the cap
 | logic_setup_slack, slow and fast Liberty, 5% derate | 0 ns min | 0.083 ns | | | 0.083 ns | | | logic_flow |
 | logic_hold_slack, slow and fast Liberty, 5% derate | 0 ns min | 0.162 ns | | | 0.162 ns | | | logic_flow |
 | logic_route (detailed-route violations) | 0 | 0 | | | 0 | | | logic_flow |
-| fine_step_model (stretch, widest step below 1.00 V, model) | 10 mV max | 8.104 mV | | | 7.714 mV | | | model |
+| fine_step_model (stretch, widest step below 1.00 V, model) | 10 mV max | 8.106 mV | | | 7.714 mV | | | model |
 | dead_rail (cycles at vmon 0 V after reset not reading 0 with up) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | staircase |
 | late_tap_codes (codes more than 1 LSB from both end states, slow and fast Liberty) | 0 | 0 | | | 0 | | | late_tap |
 | late_tap_flags (reads whose flags disagree with the code and the held target) | 0 | 0 | | | 0 | | | late_tap |
 | stage_uniformity (`signoff/line.toml`, widest stage above the mean) | 10% max | 2.059% | 1.291% | 1.085% | 1.147% | 1.497% | 2.059% | line_delay |
-| leaf_skew (`signoff/strobe.toml`, extracted tree on the bank) | 10 ps max | 0.877 ps | 1.431 ps | 0.628 ps | 0.921 ps | 1.380 ps | 0.610 ps | leaf_skew |
+| leaf_skew (`signoff/strobe.toml`, extracted tree on the extracted bank) | 10 ps max | 0.999 ps | 1.557 ps | 0.649 ps | 0.921 ps | 1.380 ps | 0.610 ps | leaf_skew |
 | bank_decision (`signoff/saff_bank.toml`, strobe to q rising for a passed tap at 0.80 V and falling for a reversed one, heaviest routed q load) | 300 ps max | 282.8 ps | 451.2 ps | 207.5 ps | 192 ps | 311 ps | 133 ps | bank_decision |
 
 The bank's row is open (`signoff/pending`). Its line-and-tree figures are the schematic bank's of 2026-12-23, outside CI, timing q's rise only with one inv_4 on q. Every other row is met at every corner it names, and `signoff/jamb_tap.toml`, `signoff/line.toml` and `signoff/strobe.toml` end `SIGNOFF PASS`.
@@ -62,7 +62,7 @@ Codes of the staircase, one cycle each, registered by the logic in d_cosim and r
 | slow | 0 | 0 | 18 | 23 | 35 | 48 | 69 | 48 | 42 | 42 | 42 |
 | fast | 0 | 0 | 47 | 54 | 69 | 84 | 108 | 84 | 77 | 76 | 76 |
 
-Seven planted faults are caught in the same run. Flip-flop inputs wired crossed in the schematic and the drawing alike (`tests/faults/saff_inputs_crossed.patch`) and the strobe root's second inverter gated from the wrong phase (`tests/faults/strobe_root_phase.patch`) fail slow_separation. A majority term dropped from the bubble filter (`tests/faults/logic_majority_term_dropped.patch`) fails logic_bench. The binary encoder (`tests/faults/logic_binary_encoder.patch`) and a Gray code formed from it as bin ^ (bin >> 1) (`tests/faults/logic_gray_from_binary.patch`) fail late_tap_codes while both pass logic_bench. A via left out of the line's unit (`tests/faults/line_i_via_missing.patch`) fails the line's LVS in `signoff/line.toml`, and a via left out between the q pull-down and q in the flip-flop (`tests/faults/saff_drive_n_via_missing.patch`) fails the bank's LVS in `signoff/saff_bank.toml`.
+Seven planted faults are caught in the same run. Flip-flop inputs wired crossed in the schematic and the drawing alike (`tests/faults/saff_inputs_crossed.patch`) and the strobe root's second inverter gated from the wrong phase (`tests/faults/strobe_root_phase.patch`) fail `make fault-core-code`, one whole-core cycle at typical and 1.00 V whose code must lie in midscale_typical's band of 48 to 80: they read 127 and 0, where the design reads 56. A majority term dropped from the bubble filter (`tests/faults/logic_majority_term_dropped.patch`) fails logic_bench. The binary encoder (`tests/faults/logic_binary_encoder.patch`) and a Gray code formed from it as bin ^ (bin >> 1) (`tests/faults/logic_gray_from_binary.patch`) fail late_tap_codes while both pass logic_bench. A via left out of the line's unit (`tests/faults/line_i_via_missing.patch`) fails the line's LVS in `signoff/line.toml`, and a via left out between the q pull-down and q in the flip-flop (`tests/faults/saff_drive_n_via_missing.patch`) fails the bank's LVS in `signoff/saff_bank.toml`.
 
 The SDC takes q 4.9 ns after clk_logic with a 0.25 ns edge. At slow and vmon 0.80 V the latest strobe leaf rises 4.399 ns after clk_logic (model testbench, whole-core cycle, run of 2026-12-24 outside CI) and the bank turns q within 451 ps of it into the heaviest q load of the routed logic, so q is valid 4.850 ns after clk_logic.
 
@@ -72,23 +72,21 @@ At the slow corner and vmon 0.80 V the boundary tap's flip-flop can decide long 
 
 ### CPU time
 
-The clean-clone CI run on commit 0222bf4 took 21.7 min of wall time and 118.3 CPU-minutes (user and system, children included, as `.ci/run` prints them) on this machine's eight cores, within the 150 CPU-minutes that CI allows. Each command testbench prints the CPU time of its own simulations (`ngspice_cpu_min`, for late_tap `cpu_s`). The plain decks (staircase, power, leaf_skew, line_delay) print none, and the table gives their wall time in the run on commit 9c42cd6.
+The clean-clone CI run on commit e0d475b took 24.1 min of wall time and 137.5 CPU-minutes (user and system, children included, as `.ci/run` prints them) on this machine's eight cores, within the 150 CPU-minutes that CI allows. `make check` runs `signoff/jamb_tap.toml` with six of the eight cores (`-j`) beside the other configurations, which follow one another on the other two. Each command testbench prints the CPU time of its own simulations (`ngspice_cpu_min`, for late_tap `cpu_s`); the plain decks print none, and the table gives their wall time in the same run.
 
 | Testbench | Typical | Slow | Fast |
 |---|---|---|---|
-| model | 10.13 min | 7.43 min | 7.95 min |
-| transfer | 6.18 min | 6.04 min | 6.25 min |
-| mismatch | 7.79 min | | |
-| separation | 3.32 min | | |
-| late_tap (both Liberty corners in one run; the run on 0222bf4 repeated it at each of the three corners) | 0.37 min | | |
-| staircase (deck, wall, run on 9c42cd6) | 25.0 min | 24.4 min | 25.4 min |
-| power (deck, wall, run on 9c42cd6) | 12.6 min | | |
-| leaf_skew (`signoff/strobe.toml`, deck, wall, run on 9c42cd6) | 5.4 min | 5.7 min | 5.2 min |
-| line_delay (`signoff/line.toml`, run on 9c42cd6) | 1.1 min | 1.1 min | 1.0 min |
+| model | 9.38 min | 8.60 min | 10.47 min |
+| transfer | 6.70 min | 6.47 min | 6.77 min |
+| mismatch | 9.84 min | | |
+| separation | 4.44 min | | |
+| late_tap (both Liberty corners in one run) | 0.39 min | | |
+| staircase (deck, wall) | 17.8 min | 17.6 min | 18.5 min |
+| power (deck, wall) | 6.4 min | | |
 
-A second clean-clone CI run, on commit 06721a9 with the late-tap rows judged at one corner, took 23.1 min of wall time and 127.2 CPU-minutes while a `make staircase` ran beside it in a fresh clone, with the same row figures. Each planted encoder fault reruns the flow (about 2.3 CPU-minutes) before its late-tap run. Earlier clean-clone runs gave 153.8, 189.4, 177.2 and 122.1 CPU-minutes. The simulations take 20 to 40% more CPU time when the run starts more of them than the machine has cores, and the configurations that `make check` runs side by side still start their simulations without a share of the cores each.
+With the bank extracted the whole-circuit simulations cost about 70% more for the bank's share of the core: its extraction holds 3598 devices against the schematic's 3072, because the q driver and the tail are drawn as separate fingers, and 11364 capacitors. Halving the capacitors by dropping those under 0.05 fF saved nothing, and sixteen simulations on the eight cores took the same CPU time each as eight, so sharing the cores saves wall time only. The first clean-clone run with the drawn bank, on commit 2e42763, took 162.3 CPU-minutes and a second, on 10a85e8, 155.8. These cuts brought it under 150: the model testbench's short launches at the temperature ends and with mismatch run only in `make model-extras`, for the datasheet; the leaf-skew testbench takes 10 ps steps, which read the skew 0.13 ps wider at slow in 40% less time; the aperture bisection takes 9 halvings (3 ps); the launches of the transfer and model testbenches stop 1 ns sooner and their whole-core cycles 0.3 ns sooner, with the same codes and step widths within 0.004 mV; and the two planted analog faults are caught by one whole-core cycle (`make fault-core-code`) instead of the separation testbench's three.
 
-These cuts were made. With an XSPICE device in the deck ngspice lowers its truncation-error tolerance from 7 to 1, which had cost the staircase half its time; `xtrtol=7` keeps the other decks' setting. Launches load each tap with only the flip-flop devices that touch it (`benches/tap_load.spice`: the input pair, the tail, the bleed and the inner precharge devices, biased as in the idle bank), which gives the whole idle bank's stage delay within 0.002% on the mean and 0.028% on the widest stage (`make tap-load-check`, typical, on the schematic bank, 2026-12-23). The power testbench simulates one cycle after reset instead of two, the logic_flow testbench reads the build's own flow run instead of routing the logic a second time, and the leaf-skew testbench measures a second strobe 3.5 ns after the first. A launch edge 1 ns after power-up was tried and reverted (`doc/failures.rst`).
+Earlier cuts still stand. With an XSPICE device in the deck ngspice lowers its truncation-error tolerance from 7 to 1, which had cost the staircase half its time; `xtrtol=7` keeps the other decks' setting. Launches load each tap with only the flip-flop devices that touch it (`benches/tap_load.spice`) and the capacitors of the flip-flop's extraction on its taps, which gives the whole extracted bank's stage delay within 0.017% on the mean and 0.314% on the widest stage (`make tap-load-check`, typical, 2026-12-24). The power testbench simulates one cycle after reset instead of two, the logic_flow testbench reads the build's own flow run instead of routing the logic a second time, and the leaf-skew testbench measures a second strobe 3.5 ns after the first. A launch edge 1 ns after power-up was tried and reverted (`doc/failures.rst`).
 
 ## Open items
 
@@ -135,11 +133,11 @@ Two commands do all set-up and work on a fresh machine with the tools below:
 | `make staircase` | the main job: installs the Python packages, builds the logic for ngspice's d_cosim, draws the line, the strobe tree and the flip-flop bank whose extractions it simulates, and runs the whole circuit at typical through the nine-cycle staircase of the rail, printing the code of every cycle |
 | `make check` | installs the Python packages of `requirements.txt`, builds everything (the drawn blocks too), runs the tests, the kit's antenna deck on the three drawn blocks (`make antenna`) and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-`.ci/run` installs what CI needs (apt and pip) and calls `make check`.
+`.ci/run` installs what CI needs (apt and pip) and calls `make check`. On a fresh clone of commit 10a85e8 with an empty HOME, `make staircase` drew the three blocks and read the codes of the results table at typical in 15.7 CPU-minutes, and a test (`tests/test_readme_commands.py`) checks that the dry run of each command in the table above builds every file under `build/` that the configurations it runs read.
 
 The project needs ngspice 45 with d_cosim and Icarus's `ivlng`, Icarus Verilog, Yosys with `read_slang`, OpenSTA, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, gdstk, Matplotlib and pytest, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While any row stands in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
-Other targets: `make flow` takes the logic through the OpenROAD flow into `build/flow` (part of `make check`), `make model` runs the model testbench at one corner (`MODEL_CORNER=slow`), `make logic-bench` and `make logic-reset` run the logic's testbenches in Icarus, `make plots` draws the datasheet's plots from the last `signoff run`, `make ramp` runs the continuous ramp and `make duty-cycle` the duty-cycle runs of the datasheet, `make layout` draws the line, the strobe tree, the bank and its single flip-flop into `build/layout/`, `make antenna` runs the kit's antenna deck on the line, the tree and the bank, one thread each, and fails on any item or on a deck or report that can't be read, `make layout-plot` and `make core-plot` draw the pictures, `make sta` times the bare Yosys netlist, `make stage-table` prints the stage delay against vmon, `make crossings` runs the block testbenches at the crossings of the specification's ranges (about 40 minutes with three jobs, `CROSSING_JOBS`) and `python3 doc/crossings_table.py` prints its table, `make droop-phases` runs the staircase at the slow corner with the droop at three phases of the cycle, `make gap-crossings` runs it with vmon 1.20 V over a 1.08 V core rail, `make boundary-sweep` sweeps the boundary tap's launch at slow and 0.80 V, and `make tap-load-check` compares the launches' tap loads with the whole idle bank. These runs are outside CI. `make late-tap` runs sign-off's late-tap testbench on its own, or on another flow folder with `LATE_TAP_FLOW=`.
+Other targets: `make flow` takes the logic through the OpenROAD flow into `build/flow` (part of `make check`), `make model` runs the model testbench at one corner (`MODEL_CORNER=slow`), `make model-extras` runs it at typical with its short launches at -20 and 105 C and with four mismatch seeds for the datasheet, `make logic-bench` and `make logic-reset` run the logic's testbenches in Icarus, `make plots` draws the datasheet's plots from the last `signoff run`, `make ramp` runs the continuous ramp and `make duty-cycle` the duty-cycle runs of the datasheet, `make layout` draws the line, the strobe tree, the bank and its single flip-flop into `build/layout/`, `make antenna` runs the kit's antenna deck on the line, the tree and the bank, one thread each, and fails on any item or on a deck or report that can't be read, `make layout-plot` and `make core-plot` draw the pictures, `make sta` times the bare Yosys netlist, `make stage-table` prints the stage delay against vmon, `make crossings` runs the block testbenches at the crossings of the specification's ranges (about 60 minutes with three jobs, `CROSSING_JOBS`) and `python3 doc/crossings_table.py` prints its table, `make droop-phases` runs the staircase at the slow corner with the droop at three phases of the cycle, `make gap-crossings` runs it with vmon 1.20 V over a 1.08 V core rail, `make boundary-sweep` sweeps the boundary tap's launch at slow and 0.80 V, and `make tap-load-check` compares the launches' tap loads with the whole idle bank. These runs are outside CI. `make late-tap` runs sign-off's late-tap testbench on its own, or on another flow folder with `LATE_TAP_FLOW=`.
 
 ## Status
 
