@@ -8,6 +8,7 @@ from encoder import encode
 from waves import WaveError, crossings, first_after, read_wrdata, sample
 
 PROCESSES = ["ss", "tt", "ff"]
+HIGH = 1.20
 READ_AFTER_STROBE = 1.0e-9
 
 
@@ -23,23 +24,24 @@ def cycle_code(waves, high):
     return encode(decisions)
 
 
-def main():
-    high = 1.20
+def process_code(run, header_path, netlist, process):
+    """Code of one whole-core cycle at 1.00 V monitored, 1.20 V core and 27 C with the given process, run in run."""
     probes = ["strobe1"] + spice.names("q")
+    root = Path(__file__).resolve().parents[1]
+    run = Path(run)
+    run.mkdir(exist_ok=True)
+    text = spice.header(header_path, vmon=1.0, vdd=HIGH, temp=27, process=process)
+    spice.run(run, "cycle", spice.cycle_deck(text, netlist, root, probes, spice.FIRST_EDGE + 5.5e-9))
+    return cycle_code(read_wrdata(run / "cycle.txt", probes), HIGH)
+
+
+def main():
     try:
         folder = Path(spice.setting("DIR"))
         header_path = spice.setting("HEADER")
         netlist = spice.setting("NETLIST")
-        root = Path(__file__).resolve().parents[1]
-
-        def cycle(process):
-            run = folder / process
-            run.mkdir(exist_ok=True)
-            text = spice.header(header_path, vmon=1.0, vdd=high, temp=27, process=process)
-            spice.run(run, "cycle", spice.cycle_deck(text, netlist, root, probes, spice.FIRST_EDGE + 5.5e-9))
-            return cycle_code(read_wrdata(run / "cycle.txt", probes), high)
-
-        codes = dict(zip(PROCESSES, spice.each(cycle, PROCESSES)))
+        codes = dict(zip(PROCESSES, spice.each(
+            lambda process: process_code(folder / process, header_path, netlist, process), PROCESSES)))
     except (spice.SpiceError, WaveError) as error:
         print(f"separation: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,6 @@
 """Decks of the command testbenches, built on the header and netlist that signoff writes, and their ngspice runs."""
 
+import functools
 import os
 import re
 import resource
@@ -217,6 +218,12 @@ TAP_LOAD_NODES = {"inp", "inn", "inner_set", "inner_reset", "tail", "vdd", "vss"
 def extracted_tap_capacitors(netlist):
     """Capacitors on inp and inn in the flip-flop subcircuit of the netlist, the other plate moved to vss where
     the tap-load subcircuit has no such node; none for a schematic flip-flop."""
+    return list(_tap_capacitor_lines(str(netlist)))
+
+
+# read once a netlist, because a testbench writes many launch decks on the same one
+@functools.lru_cache
+def _tap_capacitor_lines(netlist):
     lines, inside = [], False
     for line in Path(netlist).read_text().splitlines():
         words = line.split()
@@ -228,7 +235,7 @@ def extracted_tap_capacitors(netlist):
             plates = [node if node in TAP_LOAD_NODES else "vss" for node in words[1:3]]
             if plates[0] != plates[1]:
                 lines.append(f"{words[0]} {plates[0]} {plates[1]} {words[3]}")
-    return lines
+    return tuple(lines)
 
 
 def tap_load_subcircuit(netlist):
