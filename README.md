@@ -72,7 +72,7 @@ At the slow corner and vmon 0.80 V the boundary tap's flip-flop can decide long 
 
 ### CPU time
 
-The clean-clone CI run on commit e0d475b took 24.1 min of wall time and 137.5 CPU-minutes (user and system, children included, as `.ci/run` prints them) on this machine's eight cores, within the 150 CPU-minutes that CI allows. `make check` runs `signoff/jamb_tap.toml` with six of the eight cores (`-j`) beside the other configurations, which follow one another on the other two. Each command testbench prints the CPU time of its own simulations (`ngspice_cpu_min`, for late_tap `cpu_s`); the plain decks print none, and the table gives their wall time in the same run.
+The clean-clone CI run on commit e0d475b took 24.1 min of wall time and 137.5 CPU-minutes (user and system, children included, as `.ci/run` prints them) on this machine's eight cores, within the 150 CPU-minutes that CI allows. A last clean-clone run, on commit 2496e58, which only moves a copied cycle into a shared function and reads the tap capacitors once a netlist, gave the same row figures in 21.2 min and 116.4 CPU-minutes on an otherwise idle machine, and `make staircase` on a fresh clone of it read the same codes in 16.5 min. `make check` runs `signoff/jamb_tap.toml` with six of the eight cores (`-j`) beside the other configurations, which follow one another on the other two. Each command testbench prints the CPU time of its own simulations (`ngspice_cpu_min`, for late_tap `cpu_s`); the plain decks print none, and the table gives their wall time in the same run.
 
 | Testbench | Typical | Slow | Fast |
 |---|---|---|---|
