@@ -5,6 +5,7 @@ import os
 import re
 import resource
 import subprocess
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -199,13 +200,18 @@ def probe(name, top=""):
     return f"v({top}{name})"
 
 
-# Gear with 20 ps steps puts tap 92 164 ps (4%) late at 1.20 V typical against a run converged at
-# 1 ps, so codes near the top read 1 to 2 LSB low. Trapezoidal steps of 5 ps leave 9 ps but cost three
-# times the CPU time, which the staircase can't afford, so every whole-circuit deck keeps the same
-# coarse setting and the testbenches compare codes on equal numerics.
-# xtrtol keeps trtol at 7 in the decks with d_cosim, where ngspice would drop it to 1
-SOLVER = ".option klu method=gear reltol=1e-3 xtrtol=7"
-STEP = "20p"
+# Two solver settings for the launch and whole-core decks, each a solver line and the largest step.
+# xtrtol keeps trtol at 7 in decks with d_cosim, where ngspice would drop it to 1.
+Numerics = namedtuple("Numerics", "solver step")
+# Trapezoidal steps of at most 5 ps: halving them to 2.5 ps changes no whole-core code at the five
+# staircase levels at any corner (make model-halving). The model testbench fits the model from launches
+# run this way and compares it with whole-core cycles run this way.
+CONVERGED = Numerics(".option klu method=trap reltol=1e-3 xtrtol=7", "5p")
+# Gear with steps of at most 20 ps takes 2.4 times less CPU time than CONVERGED but reads every stage
+# about 4% slow at the top of the range (47.14 against 45.27 ps at 1.20 V typical), so whole-core codes
+# there read up to 4 LSB low. The other command testbenches keep it, because CI can't afford the
+# converged setting for all of them, and their rows judge widths, spans and differences of codes.
+COARSE = Numerics(".option klu method=gear reltol=1e-3 xtrtol=7", "20p")
 
 
 TAP_LOAD = Path(__file__).resolve().parent / "tap_load.spice"
@@ -260,17 +266,18 @@ def tap_loads(kind, netlist):
     raise SpiceError(f"unknown tap load {kind!r}")
 
 
-def launch_deck(header_text, netlist, probes, high_phase, stop, loads="taps"):
+def launch_deck(header_text, netlist, probes, high_phase, stop, loads="taps", numerics=COARSE):
     """rx and line with tap loads, clocked once; probes are saved to launch.txt.
 
-    loads is "taps", the devices of each idle flip-flop that touch its taps, or "bank", the whole idle bank."""
+    loads is "taps", the devices of each idle flip-flop that touch its taps, or "bank", the whole idle bank.
+    numerics is COARSE or CONVERGED."""
     saved = " ".join(probe(name) for name in probes)
     return "\n".join([
         f"* one launch of rx and line with {'the idle flip-flop bank' if loads == 'bank' else 'tap loads'}",
         header_text,
         f".include {netlist}",
         f".include {STDCELLS}",
-        SOLVER,
+        numerics.solver,
         "* rails ramp up from zero, so the run starts from power-up and needs no operating point",
         "Vdd vdd_core 0 pwl(0 0 0.2n {vdd})",
         "Vmon vmon_rail 0 pwl(0 0 0.2n {vmon})",
@@ -285,17 +292,18 @@ def launch_deck(header_text, netlist, probes, high_phase, stop, loads="taps"):
         *tap_loads(loads, netlist),
         ".control",
         f"save {saved}",
-        f"tran {STEP} {stop:.4g} uic",
+        f"tran {numerics.step} {stop:.4g} uic",
         f"wrdata launch.txt {saved}",
         ".endc",
         ".end",
     ]) + "\n"
 
 
-def cycle_deck(header_text, netlist, root, probes, stop, duty=0.5):
+def cycle_deck(header_text, netlist, root, probes, stop, duty=0.5, numerics=COARSE):
     """One normal cycle of the whole core, each q loaded as the logic loads it; probes are saved to cycle.txt.
 
-    duty is clk_in's high time over its 8 ns period, between the 50% crossings of its 100 ps edges."""
+    duty is clk_in's high time over its 8 ns period, between the 50% crossings of its 100 ps edges, and
+    numerics is COARSE or CONVERGED."""
     if not 0.1 <= duty <= 0.9:
         raise SpiceError(f"clock duty cycle {duty} is outside 0.1 to 0.9")
     width = duty * 8e-9 - 0.1e-9
@@ -307,7 +315,7 @@ def cycle_deck(header_text, netlist, root, probes, stop, duty=0.5):
         f".include {netlist}",
         f".include {STDCELLS}",
         f".include {root}/ip/jamb_tap_core.spice",
-        SOLVER,
+        numerics.solver,
         "* rails ramp up from zero, so the run starts from power-up and needs no operating point",
         "Vdd vdd_core 0 pwl(0 0 0.2n {vdd})",
         "Vmon vmon_rail 0 pwl(0 0 0.2n {vmon})",
@@ -318,7 +326,7 @@ def cycle_deck(header_text, netlist, root, probes, stop, duty=0.5):
         *loads,
         ".control",
         f"save {saved}",
-        f"tran {STEP} {stop:.4g} uic",
+        f"tran {numerics.step} {stop:.4g} uic",
         f"wrdata cycle.txt {saved}",
         ".endc",
         ".end",

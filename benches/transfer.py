@@ -79,14 +79,15 @@ def window(offsets):
     return float(np.mean(offsets)), float(np.ptp(offsets))
 
 
-def core_cycle(folder, header_path, netlist, rail, high):
+def core_cycle(folder, header_path, netlist, rail, high, numerics=spice.COARSE):
     """One whole-core cycle at the rail: its code, each leaf's crossing after the launch, the median leaf's edge and
     the latest leaf's rise after clk_logic."""
     root = Path(__file__).resolve().parents[1]
     probes = ["launch", "clk_logic"] + spice.names("strobe", 128) + spice.names("q")
     run = Path(folder) / f"core_{rail_name(rail)}"
     run.mkdir(exist_ok=True)
-    spice.run(run, "cycle", spice.cycle_deck(spice.header(header_path, vmon=rail), netlist, root, probes, CYCLE_STOP))
+    text = spice.cycle_deck(spice.header(header_path, vmon=rail), netlist, root, probes, CYCLE_STOP, numerics=numerics)
+    spice.run(run, "cycle", text)
     waves = read_wrdata(run / "cycle.txt", probes)
     return cycle_code(waves, high), leaf_offsets(waves, high), leaf_edge(waves, high), latest_leaf(waves, high)
 

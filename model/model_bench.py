@@ -151,9 +151,14 @@ def main():
             waves = launch(name, text, SHORT_STOP)
             return transfer.tap_delays(waves, high)
 
+        def converged_core(rail):
+            return transfer.core_cycle(folder / "converged", header_path, netlist, rail, high, spice.CONVERGED)
+
+        (folder / "converged").mkdir(exist_ok=True)
         # the cycle that the fit points wait on is queued first, so it always has a worker
         with ThreadPoolExecutor(spice.WORKERS) as pool:
             cores = {rail: pool.submit(core, rail) for rail in [LEVELS[-2]] + LEVELS[:-2] + LEVELS[-1:]}
+            references = {rail: pool.submit(converged_core, rail) for rail in LEVELS}
             reference = cores[LEVELS[-2]]
             fits = [pool.submit(fit_point, rail, reference) for rail in FIT_RAILS]
             temperatures = {}
@@ -168,6 +173,7 @@ def main():
                                         spice.header(header_path, vmon=MISMATCH_RAIL, mismatch=True, seed=seed))
                             for seed in MISMATCH_SEEDS]
             cores = {rail: job.result() for rail, job in cores.items()}
+            references = {rail: job.result()[0] for rail, job in references.items()}
             fits = [job.result() for job in fits]
             temperatures = {key: line_fit(job.result())[1] for key, job in temperatures.items()}
             mismatch = [job.result() for job in mismatch]
@@ -191,6 +197,7 @@ def main():
         model_codes = {rail: model.code(rail) for rail in LEVELS}
         core_codes = {rail: code for rail, (code, _, _, _) in cores.items()}
         error = worst_error(model_codes, core_codes)
+        converged_error = worst_error(model_codes, references)
         fine_step = model.widest_step(*FINE_STEP_RANGE)
 
         # noise at the switching points, over the edge rate there
@@ -231,6 +238,9 @@ def main():
         print(f"level_model_{transfer.rail_name(rail)} = {model_codes[rail]}")
         print(f"level_core_{transfer.rail_name(rail)} = {core_codes[rail]}")
     print(f"worst_error_lsb = {error}")
+    for rail in LEVELS:
+        print(f"level_converged_{transfer.rail_name(rail)} = {references[rail]}")
+    print(f"converged_error_lsb = {converged_error}")
     # with the bank's decision time, the logic's q arrival at the lowest level
     print(f"latest_leaf_after_clk_logic_{transfer.rail_name(LEVELS[0])}_ns = {cores[LEVELS[0]][3] * 1e9:.4f}")
     print(f"max_step_below_1v00_mv = {fine_step * 1e3:.3f}")

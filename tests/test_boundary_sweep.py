@@ -180,7 +180,7 @@ def test_deck_loads_every_other_tap_and_leaf(cells):
     leaves = re.findall(r"^Cleaf(\d+) strobe(\d+) 0 ", deck, re.M)
     assert len(leaves) == sweep.LEAVES - 1 and ("19", "19") not in leaves
     assert "Xq_load q_b q vdd_core 0 sg13g2_inv_4" in deck
-    assert "uic" in deck and spice.SOLVER in deck
+    assert "uic" in deck and spice.COARSE.solver in deck
 
 
 def test_deck_clock_sets_the_high_phase(cells):

@@ -26,7 +26,7 @@ def test_deck_holds_the_rail_through_the_warm_up_then_ramps(tmp_path):
     (tmp_path / "build/rtl/jamb_tap_cosim.vvp").write_text("")
     deck = ramp.ramp_deck("* header\n", "cells.spice", tmp_path, 0.9, 1.0, 10, "ramp.txt")
     assert "pwl(0 0 0.2n 0.9000 9n 0.9000 89n 1.0000)" in deck
-    assert "tran 20p 92.5n uic" in deck and spice.SOLVER in deck
+    assert "tran 20p 92.5n uic" in deck and spice.COARSE.solver in deck
     assert "Vtarget5 target5 0 {vdd}" in deck and "Vtarget1 target1 0 0" in deck
 
 

@@ -123,10 +123,14 @@ def cells(tmp_path):
     return str(path)
 
 
-def test_launch_and_cycle_decks_share_one_solver(cells):
+def test_launch_and_cycle_decks_take_the_coarse_solver_unless_told(cells):
     for deck in (spice.launch_deck("* header\n", cells, ["launch"], 4e-9, 6.6e-9),
                  spice.cycle_deck("* header\n", "cells.spice", "/root", ["launch"], 7.5e-9)):
         assert ".option klu method=gear reltol=1e-3 xtrtol=7" in deck and "tran 20p " in deck
+    for deck in (spice.launch_deck("* header\n", cells, ["launch"], 4e-9, 6.6e-9, numerics=spice.CONVERGED),
+                 spice.cycle_deck("* header\n", "cells.spice", "/root", ["launch"], 7.5e-9, numerics=spice.CONVERGED)):
+        assert ".option klu method=trap reltol=1e-3 xtrtol=7" in deck and "tran 5p " in deck
+        assert "method=gear" not in deck and "tran 20p " not in deck
 
 
 def test_children_cpu_counts_a_finished_simulation_only():
