@@ -233,3 +233,19 @@ model-extras: deps layout
 
 plots: deps
 	$(PYTHON) doc/plots.py build/signoff/jamb_tap/spec doc
+
+# outside CI: the model testbench at every corner with its five whole-core cycles run again at half the
+# step, whose codes must not change
+.PHONY: model-halving converged-runs
+model-halving: deps layout
+	MODEL_HALVING=1 signoff sim -j 3 $(CONFIG) model --out build/model_halving
+
+# outside CI: the staircase, transfer, separation and mismatch testbenches on the converged solver setting,
+# which CI can't afford for all of them, for the datasheet's codes (signoff/extra/converged.toml)
+build/converged/staircase.sp: benches/staircase.sp
+	mkdir -p $(@D)
+	sed -e 's/^\.option klu method=gear /.option klu method=trap /' -e 's/^tran 20p /tran 5p /' $< > $@
+	grep -q '^\.option klu method=trap ' $@ && grep -q '^tran 5p ' $@
+
+converged-runs: deps rtl layout build/converged/staircase.sp
+	signoff sim -j $(CORES) signoff/extra/converged.toml staircase transfer separation mismatch --out build/converged_runs

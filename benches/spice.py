@@ -174,7 +174,8 @@ def aperture_deck(header_text, netlist, strobe, tap, crossing, output):
         header_text,
         f".include {netlist}",
         f".include {STDCELLS}",
-        ".option method=gear reltol=1e-4",
+        "* trapezoidal steps of at most 5 ps bisect the same aperture as Gear steps of 2 ps in 40% less time",
+        ".option method=trap reltol=1e-4",
         "* the rail ramps up from zero, so the run needs no operating point",
         "Vdd vdd_core 0 pwl(0 0 0.2n {vdd})",
         pwl_source("strobe", "strobe_source", "0", strobe_times, strobe_values),
@@ -189,7 +190,7 @@ def aperture_deck(header_text, netlist, strobe, tap, crossing, output):
         "Xload q_b q vdd_core 0 sg13g2_inv_4",
         ".control",
         "save v(q) v(strobe) v(n) v(i)",
-        f"tran 2p {stop:.4g} uic",
+        f"tran 5p {stop:.4g} uic",
         f"wrdata {output} v(q) v(strobe) v(n) v(i)",
         ".endc",
         ".end",
@@ -203,15 +204,24 @@ def probe(name, top=""):
 # Two solver settings for the launch and whole-core decks, each a solver line and the largest step.
 # xtrtol keeps trtol at 7 in decks with d_cosim, where ngspice would drop it to 1.
 Numerics = namedtuple("Numerics", "solver step")
-# Trapezoidal steps of at most 5 ps: halving them to 2.5 ps changes no whole-core code at the five
-# staircase levels at any corner (make model-halving). The model testbench fits the model from launches
-# run this way and compares it with whole-core cycles run this way.
+# Trapezoidal steps of at most 5 ps: halving them to 2.5 ps left 14 of the 15 whole-core codes at the five
+# staircase levels and three corners unchanged and moved one by 1 LSB (65 to 66 at 1.05 V typical, make
+# model-halving). The model testbench fits the model from launches run this way and compares it with
+# whole-core cycles run this way.
 CONVERGED = Numerics(".option klu method=trap reltol=1e-3 xtrtol=7", "5p")
 # Gear with steps of at most 20 ps takes 2.4 times less CPU time than CONVERGED but reads every stage
 # about 4% slow at the top of the range (47.14 against 45.27 ps at 1.20 V typical), so whole-core codes
-# there read up to 4 LSB low. The other command testbenches keep it, because CI can't afford the
-# converged setting for all of them, and their rows judge widths, spans and differences of codes.
+# there read up to 4 LSB low. The other command testbenches run it in CI, which can't afford the
+# converged setting for all of them; make converged-runs runs them on CONVERGED for the datasheet.
 COARSE = Numerics(".option klu method=gear reltol=1e-3 xtrtol=7", "20p")
+
+
+def bench_numerics():
+    """The setting of the testbenches other than the model's: COARSE, or CONVERGED with BENCH_NUMERICS=converged."""
+    choice = os.environ.get("BENCH_NUMERICS", "coarse")
+    if choice not in ("coarse", "converged"):
+        raise SpiceError(f"BENCH_NUMERICS is {choice!r}, not coarse or converged")
+    return CONVERGED if choice == "converged" else COARSE
 
 
 TAP_LOAD = Path(__file__).resolve().parent / "tap_load.spice"
@@ -266,11 +276,12 @@ def tap_loads(kind, netlist):
     raise SpiceError(f"unknown tap load {kind!r}")
 
 
-def launch_deck(header_text, netlist, probes, high_phase, stop, loads="taps", numerics=COARSE):
+def launch_deck(header_text, netlist, probes, high_phase, stop, loads="taps", numerics=None):
     """rx and line with tap loads, clocked once; probes are saved to launch.txt.
 
     loads is "taps", the devices of each idle flip-flop that touch its taps, or "bank", the whole idle bank.
-    numerics is COARSE or CONVERGED."""
+    numerics is COARSE or CONVERGED, by default the testbenches' setting."""
+    numerics = numerics or bench_numerics()
     saved = " ".join(probe(name) for name in probes)
     return "\n".join([
         f"* one launch of rx and line with {'the idle flip-flop bank' if loads == 'bank' else 'tap loads'}",
@@ -299,11 +310,12 @@ def launch_deck(header_text, netlist, probes, high_phase, stop, loads="taps", nu
     ]) + "\n"
 
 
-def cycle_deck(header_text, netlist, root, probes, stop, duty=0.5, numerics=COARSE):
+def cycle_deck(header_text, netlist, root, probes, stop, duty=0.5, numerics=None):
     """One normal cycle of the whole core, each q loaded as the logic loads it; probes are saved to cycle.txt.
 
     duty is clk_in's high time over its 8 ns period, between the 50% crossings of its 100 ps edges, and
-    numerics is COARSE or CONVERGED."""
+    numerics is COARSE or CONVERGED, by default the testbenches' setting."""
+    numerics = numerics or bench_numerics()
     if not 0.1 <= duty <= 0.9:
         raise SpiceError(f"clock duty cycle {duty} is outside 0.1 to 0.9")
     width = duty * 8e-9 - 0.1e-9

@@ -79,7 +79,7 @@ def window(offsets):
     return float(np.mean(offsets)), float(np.ptp(offsets))
 
 
-def core_cycle(folder, header_path, netlist, rail, high, numerics=spice.COARSE):
+def core_cycle(folder, header_path, netlist, rail, high, numerics=None):
     """One whole-core cycle at the rail: its code, each leaf's crossing after the launch, the median leaf's edge and
     the latest leaf's rise after clk_logic."""
     root = Path(__file__).resolve().parents[1]

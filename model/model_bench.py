@@ -1,4 +1,5 @@
-"""Fits the line model at one corner from block simulations and compares it with whole-core launches."""
+"""Fits the line model at one corner from block simulations and compares it with whole-core cycles, both on the
+converged solver setting."""
 
 import os
 import sys
@@ -14,6 +15,12 @@ import spice  # noqa: E402
 import transfer  # noqa: E402
 from equations import Parameters, code_sigma, fit_stage_delay, line_fit, straight_line, worst_error  # noqa: E402
 from waves import WaveError, crossings, first_after, read_wrdata  # noqa: E402
+
+# The model's figure is its agreement with the transistors, so its launches and whole-core cycles take the
+# converged setting, on which halving the step moves a whole-core code at the five levels by at most 1 LSB.
+NUMERICS = spice.CONVERGED
+# make model-halving runs the five whole-core cycles again with half the step
+HALVED = spice.Numerics(spice.CONVERGED.solver, "2.5p")
 
 FIT_RAILS = [0.80, 1.00, 1.20]
 LEVELS = [0.80, 0.85, 0.95, 1.05, 1.20]
@@ -127,11 +134,11 @@ def main():
         def launch(name, text, stop):
             run = folder / name
             run.mkdir(exist_ok=True)
-            spice.run(run, "launch", spice.launch_deck(text, netlist, probes, 8e-9, stop))
+            spice.run(run, "launch", spice.launch_deck(text, netlist, probes, 8e-9, stop, numerics=NUMERICS))
             return read_wrdata(run / "launch.txt", probes)
 
         def core(rail):
-            return transfer.core_cycle(folder, header_path, netlist, rail, high)
+            return transfer.core_cycle(folder, header_path, netlist, rail, high, NUMERICS)
 
         def fit_point(rail, reference):
             waves = launch(f"fit_{transfer.rail_name(rail)}", spice.header(header_path, vmon=rail),
@@ -151,14 +158,15 @@ def main():
             waves = launch(name, text, SHORT_STOP)
             return transfer.tap_delays(waves, high)
 
-        def converged_core(rail):
-            return transfer.core_cycle(folder / "converged", header_path, netlist, rail, high, spice.CONVERGED)
+        def halved_core(rail):
+            return transfer.core_cycle(folder / "halved", header_path, netlist, rail, high, HALVED)[0]
 
-        (folder / "converged").mkdir(exist_ok=True)
+        halving = os.environ.get("MODEL_HALVING") == "1"
+        if halving:
+            (folder / "halved").mkdir(exist_ok=True)
         # the cycle that the fit points wait on is queued first, so it always has a worker
         with ThreadPoolExecutor(spice.WORKERS) as pool:
             cores = {rail: pool.submit(core, rail) for rail in [LEVELS[-2]] + LEVELS[:-2] + LEVELS[-1:]}
-            references = {rail: pool.submit(converged_core, rail) for rail in LEVELS}
             reference = cores[LEVELS[-2]]
             fits = [pool.submit(fit_point, rail, reference) for rail in FIT_RAILS]
             temperatures = {}
@@ -172,8 +180,10 @@ def main():
                 mismatch = [pool.submit(short_fit, f"seed{seed}",
                                         spice.header(header_path, vmon=MISMATCH_RAIL, mismatch=True, seed=seed))
                             for seed in MISMATCH_SEEDS]
+            # the cycles at half the step are queued last, and only for make model-halving
+            halved = {rail: pool.submit(halved_core, rail) for rail in LEVELS} if halving else {}
             cores = {rail: job.result() for rail, job in cores.items()}
-            references = {rail: job.result()[0] for rail, job in references.items()}
+            halved = {rail: job.result() for rail, job in halved.items()}
             fits = [job.result() for job in fits]
             temperatures = {key: line_fit(job.result())[1] for key, job in temperatures.items()}
             mismatch = [job.result() for job in mismatch]
@@ -197,7 +207,6 @@ def main():
         model_codes = {rail: model.code(rail) for rail in LEVELS}
         core_codes = {rail: code for rail, (code, _, _, _) in cores.items()}
         error = worst_error(model_codes, core_codes)
-        converged_error = worst_error(model_codes, references)
         fine_step = model.widest_step(*FINE_STEP_RANGE)
 
         # noise at the switching points, over the edge rate there
@@ -238,9 +247,12 @@ def main():
         print(f"level_model_{transfer.rail_name(rail)} = {model_codes[rail]}")
         print(f"level_core_{transfer.rail_name(rail)} = {core_codes[rail]}")
     print(f"worst_error_lsb = {error}")
-    for rail in LEVELS:
-        print(f"level_converged_{transfer.rail_name(rail)} = {references[rail]}")
-    print(f"converged_error_lsb = {converged_error}")
+    # the whole-core cycles above are the converged ones, so the converged row reads the same comparison
+    print(f"converged_error_lsb = {error}")
+    if halved:
+        for rail in LEVELS:
+            print(f"level_halved_{transfer.rail_name(rail)} = {halved[rail]}")
+        print(f"halving_change_lsb = {max(abs(halved[rail] - core_codes[rail]) for rail in LEVELS)}")
     # with the bank's decision time, the logic's q arrival at the lowest level
     print(f"latest_leaf_after_clk_logic_{transfer.rail_name(LEVELS[0])}_ns = {cores[LEVELS[0]][3] * 1e9:.4f}")
     print(f"max_step_below_1v00_mv = {fine_step * 1e3:.3f}")

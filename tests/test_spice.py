@@ -133,6 +133,17 @@ def test_launch_and_cycle_decks_take_the_coarse_solver_unless_told(cells):
         assert "method=gear" not in deck and "tran 20p " not in deck
 
 
+def test_testbench_setting_follows_bench_numerics(cells, monkeypatch):
+    monkeypatch.setenv("BENCH_NUMERICS", "converged")
+    assert "tran 5p " in spice.launch_deck("* header\n", cells, ["launch"], 4e-9, 6.6e-9)
+    assert "tran 5p " in spice.cycle_deck("* header\n", "cells.spice", "/root", ["launch"], 7.5e-9)
+    assert "tran 20p " in spice.cycle_deck("* header\n", "cells.spice", "/root", ["launch"], 7.5e-9,
+                                            numerics=spice.COARSE)
+    monkeypatch.setenv("BENCH_NUMERICS", "fine")
+    with pytest.raises(spice.SpiceError):
+        spice.launch_deck("* header\n", cells, ["launch"], 4e-9, 6.6e-9)
+
+
 def test_children_cpu_counts_a_finished_simulation_only():
     import subprocess
     import sys
