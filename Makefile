@@ -231,8 +231,17 @@ model: deps layout
 model-extras: deps layout
 	MODEL_EXTRAS=1 signoff sim $(CONFIG) model --corner typical
 
+# the model and its whole-core cycles from the last signoff run, the transfer and staircase codes from the
+# last make converged-runs, both on the converged setting
+PLOT_MODEL_RUN ?= build/signoff/jamb_tap/spec/model
+PLOT_CONVERGED_RUN ?= build/converged_runs/spec
+
 plots: deps
-	$(PYTHON) doc/plots.py build/signoff/jamb_tap/spec doc
+	mkdir -p build/plot_runs
+	ln -sfn $(abspath $(PLOT_MODEL_RUN)) build/plot_runs/model
+	ln -sfn $(abspath $(PLOT_CONVERGED_RUN))/transfer build/plot_runs/transfer
+	ln -sfn $(abspath $(PLOT_CONVERGED_RUN))/staircase build/plot_runs/staircase
+	$(PYTHON) doc/plots.py build/plot_runs doc
 
 # outside CI: the model testbench at every corner with its five whole-core cycles run again at half the
 # step, whose codes must not change

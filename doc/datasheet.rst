@@ -99,7 +99,7 @@ Operation and timing
 
 The code of a cycle is the number of taps whose edge has crossed when the flip-flops sample, so it is the sampling window divided by the stage delay, at most 127. The window runs from the launch at stage 1 to the strobe leaves, plus the flip-flops' aperture, the latest crossing after the leaf that a flip-flop still registers as passed. The window is set by the core rail and does not depend on vmon, while the aperture shrinks as the tap edges get faster. The code sampled at a falling edge is registered at the next rising edge of clk_logic, so a droop that starts just after a launch reaches the code at the second rising edge after it.
 
-The corners are typical (tt, vdd 1.20 V, 27 C), slow (ss, vdd 1.08 V, -20 C, passives wcs) and fast (ff, vdd 1.32 V, 105 C, passives bcs). Unless noted, the tables below come from the clean-clone CI run of 2026-12-23 on commit b73dec7 (``.ci/run``, ``signoff run``), with the drawn line's capacitance-only extraction in the whole circuit and rx, the strobe tree and the flip-flop bank as schematics. Since then the strobe tree and the flip-flop bank are drawn and extracted in every testbench, the flip-flop has a reset-side bleed, a 0.8 um input pair and a 3 um tail, and the staircase shares the other testbenches' numerics, which lowered the codes by up to 3 LSB near the top of the range, and the drawn bank with its wider inputs by up to 6 LSB more. The README's results table gives every row on the fully extracted core, with the staircase's codes.
+The corners are typical (tt, vdd 1.20 V, 27 C), slow (ss, vdd 1.08 V, -20 C, passives wcs) and fast (ff, vdd 1.32 V, 105 C, passives bcs). Every figure below comes from the whole circuit or its blocks with the capacitance-only extractions of the drawn line, strobe tree and flip-flop bank, and rx as a schematic. Unless a section names another run, the timing, transfer, staircase and model tables come from runs on the converged solver setting (section Model): the model testbench of the clean-clone CI run of 2026-12-24 on commit 8abeeb1, and the staircase, transfer, separation and mismatch testbenches of ``make converged-runs`` (run of 2026-12-24 on the code of commit 8abeeb1, outside CI). The README's results table gives every row as CI judges it.
 
 .. list-table:: Timing at vmon 1.00 V
    :header-rows: 1
@@ -111,29 +111,29 @@ The corners are typical (tt, vdd 1.20 V, 27 C), slow (ss, vdd 1.08 V, -20 C, pas
      - Fast
      - Testbench
    * - launch to the mean strobe leaf (ns)
-     - 4.0219
-     - 4.0346
-     - 3.9976
+     - 3.9743
+     - 3.9730
+     - 3.9580
      - model
    * - strobe leaf skew (ps)
-     - 0.15
-     - 0.23
-     - 0.15
+     - 1.00
+     - 1.48
+     - 0.65
      - model
    * - flip-flop aperture after the leaf (ps)
-     - 69.5
-     - 87.0
-     - 59.2
+     - 78.6
+     - 102.1
+     - 66.9
      - model
    * - stage delay (ps)
-     - 68.843
-     - 92.164
-     - 50.189
+     - 69.779
+     - 94.430
+     - 50.767
      - model
    * - smallest strobe-to-clear gap over the staircase, 0.80 to 1.20 V (ns)
-     - 1.4379
-     - 1.4478
-     - 1.5228
+     - 1.4637
+     - 1.4868
+     - 1.5444
      - staircase
    * - rising edges from a 50 mV droop to a settled code
      - 1
@@ -144,7 +144,7 @@ The corners are typical (tt, vdd 1.20 V, 27 C), slow (ss, vdd 1.08 V, -20 C, pas
 Transfer
 --------
 
-Code against vmon at each corner. The model column comes from the model of the section below, fitted at the same corner. The tap-crossing column counts each tap's crossing time from one long launch of rx and the extracted line against the leaf window plus the flip-flop aperture bisected at that rail (``transfer``). The whole-core column is one normal cycle of rx, the extracted line, strobe tree and flip-flop bank, read through the logic's encoding (``model``), and the staircase column is the code registered by the logic in d_cosim (``staircase``), where the rail visits that level. Every figure is from transistors on the extracted line except the model's.
+Code against vmon at each corner. The model column comes from the model of the section below, fitted at the same corner. The tap-crossing column counts each tap's crossing time from one long launch of rx and the extracted line against the leaf window plus the flip-flop aperture bisected at that rail (``transfer``, ``make converged-runs``). The whole-core column is one normal cycle of rx, the extracted line, strobe tree and flip-flop bank, read through the logic's encoding (``model``, CI), and the staircase column is the code registered by the logic in d_cosim (``staircase``, ``make converged-runs``), where the rail visits that level. All of them ran on the converged setting. Every figure is from transistors on the extracted line except the model's.
 
 .. list-table:: Code at typical (tt, vdd 1.20 V, 27 C)
    :header-rows: 1
@@ -156,55 +156,55 @@ Code against vmon at each corner. The model column comes from the model of the s
      - whole core
      - staircase
    * - 0.80
-     - 31
+     - 30
      -
-     - 31
-     - 31
+     - 30
+     - 30
    * - 0.85
-     - 38
-     - 38
-     - 38
-     - 38
+     - 36
+     - 36
+     - 36
+     - 36
    * - 0.875
-     - 41
-     - 41
+     - 40
+     - 40
      -
      -
    * - 0.90
-     - 45
-     - 45
+     - 43
+     - 43
      -
      -
    * - 0.95
-     - 52
-     - 52
-     - 52
-     - 53
+     - 51
+     - 51
+     - 51
+     - 51
    * - 1.00
-     - 59
-     - 59
+     - 58
+     - 58
      -
-     - 60 / 60
+     - 58 / 58
    * - 1.05
-     - 67
-     - 67
-     - 67
-     - 68 / 68
+     - 65
+     - 66
+     - 65
+     - 65 / 65
    * - 1.10
-     - 75
-     - 75
+     - 73
+     - 73
      -
      -
    * - 1.15
-     - 83
-     - 83
+     - 81
+     - 81
      -
      -
    * - 1.20
-     - 91
-     - 91
-     - 91
-     - 93
+     - 89
+     - 89
+     - 89
+     - 88
 
 .. list-table:: Code at slow (ss, vdd 1.08 V, -20 C)
    :header-rows: 1
@@ -216,55 +216,55 @@ Code against vmon at each corner. The model column comes from the model of the s
      - whole core
      - staircase
    * - 0.80
-     - 19
+     - 18
      -
-     - 19
-     - 19
+     - 18
+     - 18
    * - 0.85
-     - 25
-     - 25
-     - 25
-     - 25
+     - 24
+     - 23
+     - 23
+     - 24
    * - 0.875
-     - 28
-     - 28
+     - 27
+     - 26
      -
      -
    * - 0.90
-     - 31
-     - 31
+     - 30
+     - 30
      -
      -
    * - 0.95
-     - 38
-     - 38
-     - 38
-     - 38
+     - 36
+     - 36
+     - 36
+     - 36
    * - 1.00
-     - 44
-     - 44
+     - 43
+     - 43
      -
-     - 45 / 45
+     - 43 / 43
    * - 1.05
-     - 52
-     - 51
-     - 51
-     - 52 / 52
+     - 50
+     - 50
+     - 50
+     - 50 / 50
    * - 1.10
-     - 59
-     - 59
+     - 57
+     - 57
      -
      -
    * - 1.15
-     - 66
-     - 66
+     - 65
+     - 65
      -
      -
    * - 1.20
-     - 74
-     - 74
-     - 73
-     - 75
+     - 72
+     - 72
+     - 72
+     - 72
 
 .. list-table:: Code at fast (ff, vdd 1.32 V, 105 C)
    :header-rows: 1
@@ -276,68 +276,68 @@ Code against vmon at each corner. The model column comes from the model of the s
      - whole core
      - staircase
    * - 0.80
-     - 50
+     - 48
      -
-     - 50
-     - 50
+     - 48
+     - 48
    * - 0.85
-     - 57
-     - 57
-     - 57
-     - 58
+     - 56
+     - 56
+     - 56
+     - 56
    * - 0.875
-     - 61
-     - 61
+     - 60
+     - 60
      -
      -
    * - 0.90
-     - 65
-     - 65
+     - 64
+     - 64
      -
      -
    * - 0.95
-     - 73
-     - 73
-     - 73
-     - 74
+     - 71
+     - 71
+     - 71
+     - 71
    * - 1.00
-     - 81
-     - 81
+     - 79
+     - 79
      -
-     - 82 / 82
+     - 79 / 79
    * - 1.05
-     - 89
-     - 89
-     - 89
-     - 90 / 90
+     - 87
+     - 87
+     - 87
+     - 87 / 87
    * - 1.10
-     - 98
-     - 98
+     - 95
+     - 95
      -
      -
    * - 1.15
-     - 107
-     - 106
+     - 103
+     - 103
      -
      -
    * - 1.20
-     - 115
-     - 115
-     - 115
-     - 115
+     - 111
+     - 111
+     - 111
+     - 111
 
 
 .. image:: transfer.png
    :alt: code against vmon per corner, model and transistors
 
-The plots of this manual are drawn by ``doc/plots.py`` (``make plots``) from the logs of the CI run named above, and the layout pictures by ``make layout-plot``.
+The plots of this manual are drawn by ``doc/plots.py`` (``make plots``) from the logs of the model testbench of the CI run and of ``make converged-runs`` named above, and the layout pictures by ``make layout-plot``.
 
-The widest code step from 0.85 to 1.20 V, from the tap-crossing times, is 7.468 mV at typical, 8.234 mV at slow and 6.680 mV at fast, against the specification's 30 mV. The model's widest step below 1.00 V at typical is 7.688 mV, which meets the stretch goal of 10 mV.
+The widest code step from 0.85 to 1.20 V, from the tap-crossing times, is 7.491 mV at typical, 8.724 mV at slow and 6.835 mV at fast (``make converged-runs``), against the specification's 30 mV. The model's widest step below 1.00 V at typical is 7.616 mV, which meets the stretch goal of 10 mV.
 
 Staircase and droop
 -------------------
 
-The staircase testbench runs the whole circuit from power-up through a warm-up cycle and nine cycles at 0.80, 0.85, 0.95, 1.05, 1.20, 1.05, 1.05, 1.00 and 1.00 V, with a 50 mV droop to 1.00 V starting 0.2 ns after the seventh cycle's launch. The rail steps land in the low phase through a 1 ohm source.
+The staircase testbench runs the whole circuit from power-up through a warm-up cycle and nine cycles at 0.80, 0.85, 0.95, 1.05, 1.20, 1.05, 1.05, 1.00 and 1.00 V, with a 50 mV droop to 1.00 V starting 0.2 ns after the seventh cycle's launch. The rail steps land in the low phase through a 1 ohm source. The table comes from ``make converged-runs``; CI runs the same deck on Gear steps of at most 20 ps, which reads up to 3 LSB lower (README).
 
 .. list-table:: Registered code of each cycle
    :header-rows: 1
@@ -348,41 +348,41 @@ The staircase testbench runs the whole circuit from power-up through a warm-up c
      - Slow
      - Fast
    * - 1 (0.80 V)
-     - 31
-     - 19
-     - 50
+     - 30
+     - 18
+     - 48
    * - 2 (0.85 V)
-     - 38
-     - 25
-     - 58
+     - 36
+     - 24
+     - 56
    * - 3 (0.95 V)
-     - 53
-     - 38
-     - 74
+     - 51
+     - 36
+     - 71
    * - 4 (1.05 V)
-     - 68
-     - 52
-     - 90
+     - 65
+     - 50
+     - 87
    * - 5 (1.20 V)
-     - 93
-     - 75
-     - 115
+     - 88
+     - 72
+     - 111
    * - 6 (1.05 V)
-     - 68
-     - 52
-     - 90
-   * - 7 (1.05, droop V)
-     - 61
-     - 45
-     - 83
+     - 65
+     - 50
+     - 87
+   * - 7 (1.05 V, droop)
+     - 58
+     - 43
+     - 80
    * - 8 (1.00 V)
-     - 60
-     - 45
-     - 82
+     - 58
+     - 43
+     - 79
    * - 9 (1.00 V)
-     - 60
-     - 45
-     - 82
+     - 58
+     - 43
+     - 79
    * - reversed pairs (specification 0)
      - 0
      - 0
@@ -412,7 +412,7 @@ The model (``model/equations.py``) counts the taps k whose crossing time falls i
     W_k(V)  = W + s_k + aperture_offset + aperture_slope tau(V)
     code(V) = number of k in 1..127 with t_k(V) <= W_k(V)
 
-The model testbench (``model/model_bench.py``) fits it at each corner from block simulations at that corner: one long launch of rx and the extracted line with tap loads at 0.80, 1.00 and 1.20 V (only the devices of each idle flip-flop that touch its taps) gives tau, t1 and the turn at each rail, from a straight-line fit of the crossing times against k; a bisection of one flip-flop's aperture with the recorded leaf and tap edges gives the aperture at the same rails; and the whole-core cycles give the window W and each leaf's offset s_k. It then compares the model's code with the whole core at the five staircase levels.
+The model testbench (``model/model_bench.py``) fits it at each corner from block simulations at that corner: one long launch of rx and the extracted line with tap loads at 0.80, 1.00 and 1.20 V (only the devices of each idle flip-flop that touch its taps) gives tau, t1 and the turn at each rail, from a straight-line fit of the crossing times against k; a bisection of one flip-flop's aperture with the recorded leaf and tap edges gives the aperture at the same rails; and the whole-core cycles give the window W and each leaf's offset s_k. It then compares the model's code with the whole core at the five staircase levels. Launches and whole-core cycles take trapezoidal steps of at most 5 ps, the converged setting of the paragraph after the tables.
 
 .. list-table:: Fitted parameters
    :header-rows: 1
@@ -423,45 +423,45 @@ The model testbench (``model/model_bench.py``) fits it at each corner from block
      - Slow
      - Fast
    * - tau0 (ps)
-     - 21.7005
-     - 20.5057
-     - 24.6830
+     - 20.6299
+     - 20.3420
+     - 20.7827
    * - Vt (V)
-     - 0.4320
-     - 0.5460
-     - 0.2715
+     - 0.4695
+     - 0.5430
+     - 0.3790
    * - alpha
-     - 2.0411
-     - 1.9032
-     - 2.2403
+     - 1.9223
+     - 1.9604
+     - 1.8746
    * - first_offset (ps)
-     - 35.08
-     - 62.52
-     - 19.39
+     - 38.44
+     - 65.83
+     - 24.58
    * - first_slope
-     - 0.0678
-     - 0.0603
-     - 0.0944
+     - 0.0547
+     - 0.0479
+     - 0.0609
    * - turn_ratio
-     - 0.0148
-     - 0.0222
+     - 0.0165
+     - 0.0170
      - 0.0146
    * - W (ns)
-     - 4.0219
-     - 4.0346
-     - 3.9976
+     - 3.9743
+     - 3.9730
+     - 3.9580
    * - spread of s_k (ps)
-     - 0.15
-     - 0.23
-     - 0.15
+     - 1.00
+     - 1.48
+     - 0.65
    * - aperture_offset (ps)
-     - 25.60
-     - 38.81
-     - 18.13
+     - 30.18
+     - 52.30
+     - 21.11
    * - aperture_slope
-     - 0.6453
-     - 0.5255
-     - 0.8184
+     - 0.6883
+     - 0.5037
+     - 0.9230
 
 .. list-table:: Model against the whole core at the staircase levels (model / whole core)
    :header-rows: 1
@@ -472,37 +472,37 @@ The model testbench (``model/model_bench.py``) fits it at each corner from block
      - Slow
      - Fast
    * - 0.80
-     - 31 / 31
-     - 19 / 19
-     - 50 / 50
+     - 30 / 30
+     - 18 / 18
+     - 48 / 48
    * - 0.85
-     - 38 / 38
-     - 25 / 25
-     - 57 / 57
+     - 36 / 36
+     - 24 / 23
+     - 56 / 56
    * - 0.95
-     - 52 / 52
-     - 38 / 38
-     - 73 / 73
+     - 51 / 51
+     - 36 / 36
+     - 71 / 71
    * - 1.05
-     - 67 / 67
-     - 52 / 51
-     - 89 / 89
+     - 65 / 65
+     - 50 / 50
+     - 87 / 87
    * - 1.20
-     - 91 / 91
-     - 74 / 73
-     - 115 / 115
+     - 89 / 89
+     - 72 / 72
+     - 111 / 111
    * - worst error (LSB, specification 2)
      - 0
      - 1
      - 0
 
 
-The model and the runs it is fitted to and compared with share the whole-circuit testbenches' solver setting (Gear, steps of at most 20 ps). That setting reads the line slow near the top of the range: one whole-core cycle at 1.20 V typical reads 91 with it and 94 with steps of at most 5 ps, and the staircase, whose d_cosim events and rail steps add breakpoints, reads 93 (runs of 2026-12-23 outside CI). Against the staircase's own codes of the same CI run the model differs by up to 2 LSB at typical (91 against 93 at 1.20 V) and 1 LSB at slow and fast. A whole-core run of three cycles at a steady 1.20 V read 91 in each, so a cycle's code does not depend on the cycle before it.
+The model testbench runs its launches and its whole-core cycles with trapezoidal steps of at most 5 ps, and its aperture runs with trapezoidal steps of 5 ps. Run again with steps of at most 2.5 ps, fourteen of the fifteen whole-core cycles of the table above read the same code and one read 1 LSB more, 66 against 65 at 1.05 V typical (``make model-halving``, run of 2026-12-24 on commit 8abeeb1), so the model is fitted to, and compared with, transistor runs whose step error is at most 1 LSB. CI runs the staircase, transfer, separation and mismatch testbenches with Gear steps of at most 20 ps, which cost 2.4 times less. That setting reads every stage about 4% slow at the top of the range (47.14 against 45.27 ps at 1.20 V typical in one launch), so those testbenches' codes read up to 3 LSB low there in CI; their rows, which judge step widths, differences of codes, spans, order and flags, hold on both settings. The codes of the timing, transfer, staircase and model tables come from the converged setting, those testbenches' from ``make converged-runs``; the sections on temperature, duty cycle, power and the continuous ramp name their runs on Gear. A whole-core run of three cycles at a steady 1.20 V read 91 in each (Gear, 20 ps, run of 2026-12-23 outside CI), so a cycle's code does not depend on the cycle before it.
 
 Temperature
 -----------
 
-Stage delay of the extracted line with its tap loads at typical process and vdd 1.20 V, at both ends of the temperature range, from short launches in the model testbench (``make model-extras``, run of 2026-12-24 on commit 2e42763, outside CI, the 27 C column from the same run's fit). The code moves inversely with the stage delay. The window was not simulated at the temperature ends.
+Stage delay of the extracted line with its tap loads at typical process and vdd 1.20 V, at both ends of the temperature range, from short launches in the model testbench (``make model-extras``, run of 2026-12-24 on commit 2e42763, outside CI, the 27 C column from the same run's fit). These launches took Gear steps of at most 20 ps and were not run again on the converged setting, so every figure of this table reads about 4% long at 1.20 V and less at the lower rails. The code moves inversely with the stage delay. The window was not simulated at the temperature ends.
 
 .. list-table:: Stage delay (ps) at typical process
    :header-rows: 1
@@ -531,7 +531,7 @@ From 0.80 to 1.00 V the stage is faster hot than cold. At 1.20 V it is 1% slower
 Mismatch
 --------
 
-Twenty fixed-seed launches of rx and the extracted line with tap loads at 1.00 V and typical, each counting the taps past mid-rail when strobe_root rises, span 1 LSB (specification: 3 LSB at most). The counts have a sigma of 0.444 LSB, and tap 40's launch-to-crossing time a sigma of 8.174 ps (``mismatch``, CI run that the README names). The model testbench's four short mismatch launches give a stage-delay sigma of 1.328 ps (``make model-extras``, same run as the temperature table). With independent stages that predicts 8.4 ps at tap 40, near the 8.174 ps measured, and 0.137 LSB at the code. The counts' larger sigma comes from whole taps, because the 20 counts take two neighbouring values.
+Twenty fixed-seed launches of rx and the extracted line with tap loads at 1.00 V and typical, each counting the taps past mid-rail when strobe_root rises, span 1 LSB (specification: 3 LSB at most). The counts have a sigma of 0.489 LSB, and tap 40's launch-to-crossing time a sigma of 7.991 ps (``make converged-runs``, run named in section Operation and timing). The model testbench's four short mismatch launches give a stage-delay sigma of 1.328 ps (``make model-extras``, same run and Gear steps as the temperature table). With independent stages that predicts 8.4 ps at tap 40, near the 7.991 ps measured, and 0.137 LSB at the code. The counts' larger sigma comes from whole taps, because the 20 counts take two neighbouring values.
 
 Duty cycle
 ----------
@@ -547,48 +547,48 @@ The window is the high phase of clk_in, so the code counts its duty cycle. One p
      - Slow
      - Fast
    * - 0.80
-     - 0.599
-     - 0.359
-     - 0.971
+     - 0.577
+     - 0.343
+     - 0.951
    * - 0.85
-     - 0.731
-     - 0.476
-     - 1.119
+     - 0.712
+     - 0.457
+     - 1.104
    * - 0.875
-     - 0.800
-     - 0.537
-     - 1.195
+     - 0.782
+     - 0.518
+     - 1.182
    * - 0.90
-     - 0.870
-     - 0.601
-     - 1.272
+     - 0.853
+     - 0.580
+     - 1.260
    * - 0.95
-     - 1.014
-     - 0.732
-     - 1.431
+     - 0.998
+     - 0.711
+     - 1.417
    * - 1.00
-     - 1.162
-     - 0.868
-     - 1.594
+     - 1.146
+     - 0.847
+     - 1.576
    * - 1.05
-     - 1.315
-     - 1.009
-     - 1.762
+     - 1.298
+     - 0.989
+     - 1.735
    * - 1.10
-     - 1.471
-     - 1.153
-     - 1.933
+     - 1.453
+     - 1.135
+     - 1.895
    * - 1.15
-     - 1.630
-     - 1.300
-     - 2.108
+     - 1.609
+     - 1.285
+     - 2.056
    * - 1.20
-     - 1.792
-     - 1.449
-     - 2.287
+     - 1.767
+     - 1.438
+     - 2.216
 
 
-A whole-circuit check at typical (``make duty-cycle``, run of 2026-12-23 outside CI: one whole-core cycle at each duty cycle and rail, read through the logic's encoding) agrees with the model (0.731, 1.162 and 1.792 LSB per percent) within 0.07 LSB per percent:
+A whole-circuit check at typical (``make duty-cycle``, run of 2026-12-23 outside CI, on Gear steps of at most 20 ps and the flip-flop schematic of that day, not run again since: one whole-core cycle at each duty cycle and rail, read through the logic's encoding) gave 0.70, 1.10 and 1.80 LSB per percent, within 0.05 LSB per percent of the model's 0.712, 1.146 and 1.767:
 
 .. list-table:: Whole-core code against clk_in's duty cycle at typical
    :header-rows: 1
@@ -631,24 +631,24 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
      - Slow
      - Fast
    * - one stage (fs rms)
-     - 134.17
-     - 160.82
-     - 132.05
+     - 102.96
+     - 137.18
+     - 89.81
    * - receiver, each edge (fs rms)
-     - 49.63
-     - 47.22
-     - 63.96
+     - 41.44
+     - 48.51
+     - 56.79
    * - code (LSB rms)
-     - 0.0150
-     - 0.0116
-     - 0.0237
+     - 0.0113
+     - 0.0096
+     - 0.0158
 
 The strobe tree's and the launch buffers' own noise is not included.
 
 Power
 -----
 
-Average supply power over two cycles of the whole circuit at typical, vmon 1.00 V and vdd 1.20 V, with the logic as the routed netlist of kit cells (``power``):
+Average supply power over the cycle after reset of the whole circuit at typical, vmon 1.00 V and vdd 1.20 V, with the logic as the routed netlist of kit cells and the line, strobe tree and bank extracted (``power``, Gear steps of at most 20 ps, clean-clone CI run of 2026-12-24 on commit 8abeeb1):
 
 .. list-table::
    :header-rows: 1
@@ -657,17 +657,17 @@ Average supply power over two cycles of the whole circuit at typical, vmon 1.00 
    * - Figure
      - Typical
    * - core rail, rx, strobe tree, flip-flops and logic (mW)
-     - 1.03364
+     - 1.46539
    * - monitored rail, the line (mW)
-     - 0.249642
+     - 0.246953
    * - total (mW, specification 3 mW at most)
-     - 1.28328
+     - 1.71234
    * - peak current from vmon, when clear falls (mA)
-     - 15.2484
+     - 15.3608
    * - charge from vmon a cycle (pC)
-     - 1.99761
+     - 1.97063
 
-With the Gray encoder's routed logic, its clock tree of buf_16 cells and unbuffered ports, the same testbench gives 1.502 mW in all, 1.254 mW from the core rail and 0.248 mW from vmon (clean-clone CI run of 2026-12-24 on commit 0222bf4). The vmon rail of a regulator must hold the peak at the clear release with its own decoupling. The drawn line carries a 5.05/0.75 um MOS capacitor on vmon at every stage.
+The vmon rail of a regulator must hold the peak at the clear release with its own decoupling. The drawn line carries a 5.05/0.75 um MOS capacitor on vmon at every stage.
 
 Logic
 -----
@@ -743,7 +743,7 @@ The flip-flop bank is drawn by ``layout/saff_bank.py`` as two rows of 64 cells o
 Continuous ramp
 ---------------
 
-``make ramp`` drives vmon through the whole circuit at typical from 0.80 to 1.20 V at 10 mV a cycle, with the logic in d_cosim and the rail through its 1 ohm source. The ramp is split into four segments of ten cycles run side by side, each after one warm-up cycle held at its start voltage, so the segments join without a gap (run of 2026-12-23 outside CI, 40 min wall and 109 min of CPU time while other runs shared the machine). Every one of the 40 cycles raised the code by 1 or 2 LSB, with no reversal, including across the joins:
+``make ramp`` drives vmon through the whole circuit at typical from 0.80 to 1.20 V at 10 mV a cycle, with the logic in d_cosim and the rail through its 1 ohm source. The ramp is split into four segments of ten cycles run side by side, each after one warm-up cycle held at its start voltage, so the segments join without a gap (run of 2026-12-23 outside CI, 40 min wall and 109 min of CPU time while other runs shared the machine, on Gear steps of at most 20 ps and the design of that day; not run again on the converged setting, which would cost about 2.4 times as much). Every one of the 40 cycles raised the code by 1 or 2 LSB, with no reversal, including across the joins:
 
 .. list-table:: Registered code of each ramp cycle, vmon at launch 0.80 V + 10 mV per cycle
    :header-rows: 1
@@ -767,4 +767,6 @@ Unmet and open items
 
 Every binding row of the specification is met at every corner it names, with the line, the strobe tree and the flip-flop bank extracted (``SIGNOFF PASS`` for ``signoff/jamb_tap.toml``, ``signoff/line.toml`` and ``signoff/strobe.toml`` in the CI run that the README names). ``signoff/pending`` holds the items that are not met, each with its figure and three recorded attempts: the bank's own decision row (451.2 ps at slow on the extraction with the heaviest routed q load, against 300 ps) and the flip-flop's static boundary case, in which the flip-flop's systematic offset exceeds the case's 10 mV at 20 of the 21 crossings.
 
-Not done yet: rx is not drawn, so the macro's layout is not complete. The extractions are capacitance only, so rail resistance is covered by hand sizing (5.5 mV on vmon at the peak current). The slow and fast corners were not run on the continuous ramp or the duty-cycle check. The jitter figures are estimates from ``.noise``.
+CI's clean-clone run took 196.4 CPU-minutes against the 150 it allows, because the model testbench runs on the converged setting (``ci_cpu_budget`` in ``signoff/pending``, README section CPU time).
+
+Not done yet: rx is not drawn, so the macro's layout is not complete. The extractions are capacitance only, so rail resistance is covered by hand sizing (5.5 mV on vmon at the peak current). The slow and fast corners were not run on the continuous ramp or the duty-cycle check, and the ramp, the duty-cycle check and the temperature table come from runs on Gear steps of at most 20 ps that were not repeated on the converged setting. The jitter figures are estimates from ``.noise``.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and again after the first cut changed the strobe tree, the flip-flop latch and the clear delay. Each finding below names its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The first ten come from the review of the plan, 11 to 18 from the review of the changed plan, 19 to 21 from the review of the first whole circuit, read as netlists and as waveforms of a clean-clone CI run, 22 to 25 from the review of the drawn line and of the plan for the drawn core, 26 to 29 from the review of the drawn strobe tree, in which the routed logic was simulated at gate level with the flow's own delays, and 30 and 31 from the review of the plan as changed for the drawn flip-flop bank (taller cells, wider inputs, no NAND latch), run on the extracted bank.
+The plan was reviewed before design work by reviewers who had no part in it, and again after the first cut changed the strobe tree, the flip-flop latch and the clear delay. Each finding below names its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The first ten come from the review of the plan, 11 to 18 from the review of the changed plan, 19 to 21 from the review of the first whole circuit, read as netlists and as waveforms of a clean-clone CI run, 22 to 25 from the review of the drawn line and of the plan for the drawn core, 26 to 29 from the review of the drawn strobe tree, in which the routed logic was simulated at gate level with the flow's own delays, 30 and 31 from the review of the plan as changed for the drawn flip-flop bank (taller cells, wider inputs, no NAND latch), run on the extracted bank, and 32 from a check of the model against converged whole-core runs.
 
 .. list-table::
    :header-rows: 1
@@ -199,6 +199,12 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - minor
      - the testbench strobes a third time with the taps reversed and times q's fall as well as its rise
      - ``bank_decision``
+   * - 32
+     - Model fitted and compared on one unconverged step
+     - 3 LSB off converged whole-core codes at slow and fast
+     - serious
+     - launches and cycles on trapezoidal 5 ps steps
+     - ``model_converged``, ``model_agreement``; ``make model-halving``
 
 The review of the changed bank plan could not check the coupling between the strobe tree's Metal4 and reset_b's Metal2, which overlap in 72 of the 127 cells by up to 0.78 um² (about 18 aF of plate capacitance each, plus fringe) and which neither block's extraction holds, nor the boundary sweep on the drawn flip-flop.
 

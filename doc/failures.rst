@@ -95,7 +95,7 @@ With the extracted line, tap 24 crosses at 7.09 ns at the slow corner with vmon 
 Transfer codes below the whole circuit's
 ----------------------------------------
 
-At 1.20 V typical the transfer testbench counted 87 taps inside the strobe leaf's window where the staircase registered 91. Two causes add up. A flip-flop still registers a tap that crosses after its strobe leaf's 50% point, by 48 ps at 1.20 V and 89 ps at 0.85 V (typical), so the leaf window was about one tap short. The larger part came from the solver. With Gear steps of up to 20 ps the line runs about 4% slow at 1.20 V against a run converged at 1 ps (164 ps at tap 92), and how slow depends on the breakpoints that other sources add to a deck, so with the drawn line a whole-core cycle read 91 where converged runs read 94 and the staircase 93. The testbench now measures the aperture at each rail point with one flip-flop fed the recorded leaf edge and tap edge, and counts each point's taps against the leaf window plus that aperture. Run with trapezoidal steps of at most 5 ps, its codes equalled those of whole-core cycles at 0.85, 0.95, 1.05 and 1.20 V at typical and came within 1 LSB at fast. That setting costs three times the CPU time, which the staircase can't afford, so every whole-circuit testbench keeps the 20 ps Gear steps and the transfer testbench compares its codes with whole-core cycles on the same numerics. Codes near the top of the range therefore read 1 to 2 LSB low in every testbench alike.
+At 1.20 V typical the transfer testbench counted 87 taps inside the strobe leaf's window where the staircase registered 91. Two causes add up. A flip-flop still registers a tap that crosses after its strobe leaf's 50% point, by 48 ps at 1.20 V and 89 ps at 0.85 V (typical), so the leaf window was about one tap short. The larger part came from the solver. With Gear steps of up to 20 ps the line runs about 4% slow at 1.20 V against a run converged at 1 ps (164 ps at tap 92), and how slow depends on the breakpoints that other sources add to a deck, so with the drawn line a whole-core cycle read 91 where converged runs read 94 and the staircase 93. The testbench now measures the aperture at each rail point with one flip-flop fed the recorded leaf edge and tap edge, and counts each point's taps against the leaf window plus that aperture. Run with trapezoidal steps of at most 5 ps, its codes equalled those of whole-core cycles at 0.85, 0.95, 1.05 and 1.20 V at typical and came within 1 LSB at fast. That setting costs about 2.4 times the CPU time, so every whole-circuit testbench then kept the 20 ps Gear steps and compared codes on equal numerics, which left the model fitted on the same error; the entry "Model fitted and compared on unconverged steps" below tells how that was found and mended.
 
 Routed logic netlist out of port order
 --------------------------------------
@@ -152,4 +152,15 @@ Bank testbench loaded q too lightly
 -----------------------------------
 
 The bank's testbench loaded each q with one inv_4, 10.55 fF at the slow Liberty, and timed only q's rise. The routed logic puts 8.3 to 40.2 fF on q (pin capacitance and routed wire, median 23.1 fF), and the 0.95 um pull-down is the slower side at that load: one extracted flip-flop at slow turned q in 367 ps rising and 365 ps falling with the inv_4, and in 428 ps rising and 446 ps falling with 40 fF. The SDC's q arrival of 4.8 ns, taken from the lighter load, was 33 ps early. The testbench now puts the heaviest load on every q (the inv_4 and 29.6 fF) and times q's rise for a passed tap and its fall for a reversed one: 451.2 ps at slow, 282.8 ps at typical and 207.5 ps at fast (2026-12-24). The SDC takes q 4.9 ns after clk_logic with a 0.25 ns edge. The whole-circuit testbenches keep one inv_4 on each q, because the code is fixed at the strobe and q's load moves only q's arrival.
+
+Model fitted and compared on unconverged steps
+----------------------------------------------
+
+The model testbench fitted the model from launches, aperture runs and whole-core cycles on Gear steps of at most 20 ps and compared it with whole-core cycles on the same steps, so their shared error cancelled and model_agreement read 1, 0 and 0 LSB. Against whole-core cycles on trapezoidal steps of at most 5 ps the model missed by 3 LSB at fast: 47 54 69 84 108 against 48 56 71 87 111 at 0.80, 0.85, 0.95, 1.05 and 1.20 V (``signoff sim signoff/jamb_tap.toml model --corner fast``, 2026-12-24, with the row ``model_converged`` added first). The step alone caused it. At 1.20 V typical a launch reads 47.14 ps a stage with Gear at 20 ps and 45.27 ps with trapezoidal steps of 5 ps, and one whole-core cycle reads 85 with Gear at 20 ps, 88 with trapezoidal steps of 10 or 7 ps and 89 with trapezoidal steps of 5 or 2.5 ps. Halving the 5 ps step also left 111 at fast and 72 at slow, at 1.20 V.
+
+The model testbench now runs its launches and its five whole-core cycles on trapezoidal steps of at most 5 ps. Its aperture runs take trapezoidal steps of 5 ps instead of Gear steps of 2 ps, which bisect the same aperture, 63.96 ps at 1.20 V typical, in 40% less time. The model now agrees with the converged whole-core cycles within 0, 1 and 0 LSB at typical, slow and fast, the worst being 24 against 23 at 0.85 V slow. Run again with steps of at most 2.5 ps, fourteen of the fifteen cycles read the same code and one read 66 against 65 at 1.05 V typical (``make model-halving``, 2026-12-24), so the row says that halving moves a code by at most 1 LSB.
+
+These cheaper settings were tried first, at 1.20 V typical unless named, and none kept the codes of the 5 ps run: trapezoidal steps of 7 ps (88, and 110 at fast); trapezoidal steps of 10 ps at slow (71 against 72); trapezoidal steps of 10 or 20 ps with reltol 1e-4 (88); trapezoidal steps of up to 20 ps with trtol 1 (87); Gear steps of 10 ps with reltol 1e-4 (87); the 5 ps run with vntol 1e-4 and abstol 1e-9 (88, for 7% fewer iterations). reltol 2e-3 kept the codes but not the time, since each step still took about three iterations. An operating point in place of the 2 ns power-up would have saved 14% of a whole-core cycle, but at slow the bank's operating point failed dynamic gmin, true gmin and source stepping, with or without a nodeset on every q. Each iteration loads about 5800 PSP transistors, which take nine tenths of the run's time, so the time follows the number of steps.
+
+The other command testbenches keep Gear at 20 ps in CI, because on the converged setting they took about 160 CPU-minutes more (``make converged-runs``: transfer 50.9, separation 10.9, mismatch 22.9 and the three staircases about 45 each, against about 21, 4.4, 10 and 15 each on Gear). Even so the clean-clone CI run took 196.4 CPU-minutes against CI's 150 (the parent commit took 146.9 on the same machine that day), and the miss stands in ``signoff/pending`` as ``ci_cpu_budget``. ``make converged-runs`` runs the staircase, transfer, separation and mismatch testbenches on the converged setting for the datasheet.
 

@@ -23,48 +23,53 @@ The core is 467.4 um by 47.15 um (22038 um², `make core-plot`), of which the li
 
 ## Results
 
-The rows of `signoff/jamb_tap.toml` are judged on the whole circuit with the capacitance-only extractions of the drawn line, strobe tree and flip-flop bank in place of their schematics. rx is a schematic, and the logic is its RTL in the whole-circuit testbenches and its routed netlist in the power and late-tap testbenches. The figures come from the clean-clone CI run of 2026-12-24 on commit e0d475b (`.ci/run`), beside those of the clean-clone CI run of 2026-12-24 on commit 0222bf4, with the line and the tree extracted and the bank a schematic of 0.5 um inputs. The reference manual is `doc/datasheet.rst`.
+The rows of `signoff/jamb_tap.toml` are judged on the whole circuit with the capacitance-only extractions of the drawn line, strobe tree and flip-flop bank in place of their schematics. rx is a schematic, and the logic is its RTL in the whole-circuit testbenches and its routed netlist in the power and late-tap testbenches. The figures come from the clean-clone CI run of 2026-12-24 on commit 8abeeb1 (`.ci/run`). The reference manual is `doc/datasheet.rst`.
 
-| Row | Limit | Whole core extracted: typical | slow | fast | Line and tree extracted: typical | slow | fast | Testbench |
-|---|---|---|---|---|---|---|---|---|
-| staircase_monotonic (reversed pairs) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | staircase |
-| step_width (widest step, 0.85 to 1.20 V) | 30 mV max | 7.805 mV | 8.909 mV | 7.125 mV | 7.667 mV | 8.527 mV | 6.762 mV | transfer |
-| slow_separation at 1.00 V, 27 C | 4 LSB min | 13 LSB | | | 14 LSB | | | separation |
-| fast_separation at 1.00 V, 27 C | 4 LSB min | 17 LSB | | | 18 LSB | | | separation |
-| droop_latency (rising edges) | 2 max | 1 | 1 | 1 | 1 | 1 | 1 | staircase |
-| mismatch_span, 20 seeds at 1.00 V | 3 LSB max | 1 LSB | | | 1 LSB | | | mismatch |
-| power, both rails with the routed logic | 3 mW max | 1.712 mW | | | 1.502 mW | | | power |
-| model_agreement (model against whole-core cycles at the five staircase levels) | 2 LSB max | 1 LSB | 0 LSB | 0 LSB | 0 LSB | 1 LSB | 1 LSB | model |
-| midscale_typical (code at 1.00 V) | 48 to 80 | 56 | | | 59 | | | staircase |
-| flag_every_corner (wrong flags) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | staircase |
-| logic_bench (failed checks) | 0 | 0 | | | 0 | | | logic_bench |
-| logic_reset (unknown outputs) | 0 | 0 | | | 0 | | | logic_reset |
-| logic_setup_slack, slow and fast Liberty, 5% derate | 0 ns min | 0.083 ns | | | 0.083 ns | | | logic_flow |
-| logic_hold_slack, slow and fast Liberty, 5% derate | 0 ns min | 0.162 ns | | | 0.162 ns | | | logic_flow |
-| logic_route (detailed-route violations) | 0 | 0 | | | 0 | | | logic_flow |
-| fine_step_model (stretch, widest step below 1.00 V, model) | 10 mV max | 8.106 mV | | | 7.714 mV | | | model |
-| dead_rail (cycles at vmon 0 V after reset not reading 0 with up) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | staircase |
-| late_tap_codes (codes more than 1 LSB from both end states, slow and fast Liberty) | 0 | 0 | | | 0 | | | late_tap |
-| late_tap_flags (reads whose flags disagree with the code and the held target) | 0 | 0 | | | 0 | | | late_tap |
-| stage_uniformity (`signoff/line.toml`, widest stage above the mean) | 10% max | 2.059% | 1.291% | 1.085% | 1.147% | 1.497% | 2.059% | line_delay |
-| leaf_skew (`signoff/strobe.toml`, extracted tree on the extracted bank) | 10 ps max | 0.999 ps | 1.557 ps | 0.649 ps | 0.921 ps | 1.380 ps | 0.610 ps | leaf_skew |
-| bank_decision (`signoff/saff_bank.toml`, strobe to q rising for a passed tap at 0.80 V and falling for a reversed one, heaviest routed q load) | 300 ps max | 282.8 ps | 451.2 ps | 207.5 ps | 192 ps | 311 ps | 133 ps | bank_decision |
+The model testbench runs its launches and whole-core cycles with trapezoidal steps of at most 5 ps. Run again with steps of at most 2.5 ps, fourteen of its fifteen whole-core cycles (five staircase levels, three corners) read the same code and one reads 1 LSB more, 66 against 65 at 1.05 V typical (`make model-halving`, run of 2026-12-24 on the code of commit 8abeeb1, `doc/runs.md`), so model_agreement and model_converged compare the model with transistor codes whose step error is at most 1 LSB. The staircase, transfer, separation and mismatch testbenches run in CI with Gear steps of at most 20 ps, because CI can't afford the converged setting for all of them (section CPU time). That setting reads every stage about 4% slow at the top of the range, so their codes read up to 3 LSB low there; their rows judge step widths, differences of codes, spans, order and flags, and every one of them also holds on the converged setting (`make converged-runs`, run of 2026-12-24 on the code of commit 8abeeb1, outside CI), whose figures are in the last column.
 
-The bank's row is open (`signoff/pending`). Its line-and-tree figures are the schematic bank's of 2026-12-23, outside CI, timing q's rise only with one inv_4 on q. Every other row is met at every corner it names, and `signoff/jamb_tap.toml`, `signoff/line.toml` and `signoff/strobe.toml` end `SIGNOFF PASS`.
+| Row | Limit | Typical | Slow | Fast | Converged setting: typical, slow, fast | Testbench |
+|---|---|---|---|---|---|---|
+| staircase_monotonic (reversed pairs) | 0 | 0 | 0 | 0 | 0, 0, 0 | staircase |
+| step_width (widest step, 0.85 to 1.20 V) | 30 mV max | 7.805 mV | 8.909 mV | 7.125 mV | 7.491, 8.724, 6.835 mV | transfer |
+| slow_separation at 1.00 V, 27 C | 4 LSB min | 13 LSB | | | 14 LSB | separation |
+| fast_separation at 1.00 V, 27 C | 4 LSB min | 17 LSB | | | 19 LSB | separation |
+| droop_latency (rising edges) | 2 max | 1 | 1 | 1 | 1, 1, 1 | staircase |
+| mismatch_span, 20 seeds at 1.00 V | 3 LSB max | 1 LSB | | | 1 LSB | mismatch |
+| power, both rails with the routed logic | 3 mW max | 1.712 mW | | | | power |
+| model_agreement (model against whole-core cycles at the five staircase levels) | 2 LSB max | 0 LSB | 1 LSB | 0 LSB | the same run | model |
+| model_converged (the same, naming the cycles' step) | 2 LSB max | 0 LSB | 1 LSB | 0 LSB | the same run | model |
+| midscale_typical (code at 1.00 V) | 48 to 80 | 56 | | | 58 | staircase |
+| flag_every_corner (wrong flags) | 0 | 0 | 0 | 0 | 0, 0, 0 | staircase |
+| logic_bench (failed checks) | 0 | 0 | | | | logic_bench |
+| logic_reset (unknown outputs) | 0 | 0 | | | | logic_reset |
+| logic_setup_slack, slow and fast Liberty, 5% derate | 0 ns min | 0.083 ns | | | | logic_flow |
+| logic_hold_slack, slow and fast Liberty, 5% derate | 0 ns min | 0.162 ns | | | | logic_flow |
+| logic_route (detailed-route violations) | 0 | 0 | | | | logic_flow |
+| fine_step_model (stretch, widest step below 1.00 V, model) | 10 mV max | 7.616 mV | | | the same run | model |
+| dead_rail (cycles at vmon 0 V after reset not reading 0 with up) | 0 | 0 | 0 | 0 | 0, 0, 0 | staircase |
+| late_tap_codes (codes more than 1 LSB from both end states, slow and fast Liberty) | 0 | 0 | | | | late_tap |
+| late_tap_flags (reads whose flags disagree with the code and the held target) | 0 | 0 | | | | late_tap |
+| stage_uniformity (`signoff/line.toml`, widest stage above the mean) | 10% max | 2.059% | 1.291% | 1.085% | | line_delay |
+| leaf_skew (`signoff/strobe.toml`, extracted tree on the extracted bank) | 10 ps max | 0.999 ps | 1.557 ps | 0.649 ps | | leaf_skew |
+| bank_decision (`signoff/saff_bank.toml`, strobe to q rising for a passed tap at 0.80 V and falling for a reversed one, heaviest routed q load) | 300 ps max | 282.8 ps | 451.2 ps | 207.5 ps | | bank_decision |
 
-Between the two runs the flip-flop's input pair went from 0.5 to 0.8 um, its tail from 2 to 3 um and its set and reset PMOS from 0.5 to 1.0 um (`doc/failures.rst`), and the bank was drawn. Each tap carries about 0.3 fF more gate and 0.35 fF of the bank's wiring, so the line runs at 72.5 ps a stage at 1.00 V typical and the codes drop by 1 to 6 LSB. Power rose by 0.21 mW, most of it on the core rail in the wider flip-flops and the bank's wiring. The launch testbenches load each tap with the flip-flop devices that touch it and the capacitors that the flip-flop's extraction puts on its taps, which gives the whole extracted bank's stage delay within 0.017% on the mean and 0.314% on the widest stage (`make tap-load-check`, typical, 2026-12-24).
+The bank's row is open (`signoff/pending`). Every other row is met at every corner it names, and `signoff/jamb_tap.toml`, `signoff/line.toml` and `signoff/strobe.toml` end `SIGNOFF PASS`. stage_uniformity, leaf_skew and bank_decision come from decks of their own on Gear steps of at most 20, 10 and 20 ps.
 
-Codes of the staircase, one cycle each, registered by the logic in d_cosim and read 3.0 ns after each rising edge of clk_in (same CI run). The two cycles with vmon at 0 V after reset read 0 with up asserted at every corner.
+In the model testbench's converged launches the line runs at 69.78 ps a stage at 1.00 V typical, 94.43 ps at slow and 50.77 ps at fast (72.46 ps at typical on Gear steps of 20 ps). The launch testbenches load each tap with the flip-flop devices that touch it and the capacitors that the flip-flop's extraction puts on its taps, which gives the whole extracted bank's stage delay within 0.017% on the mean and 0.314% on the widest stage (`make tap-load-check`, typical, 2026-12-24).
+
+Codes of the staircase, one cycle each, registered by the logic in d_cosim and read 3.0 ns after each rising edge of clk_in, on the converged setting (`make converged-runs`, run of 2026-12-24 on the code of commit 8abeeb1). Against it the model differs by at most 1 LSB (89 against 88 at 1.20 V typical). The two cycles with vmon at 0 V after reset read 0 with up asserted at every corner.
 
 | Rail (V) | 0 | 0 | 0.80 | 0.85 | 0.95 | 1.05 | 1.20 | 1.05 | 1.05, droop | 1.00 | 1.00 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 0 | 0 | 29 | 36 | 49 | 63 | 85 | 63 | 56 | 56 | 56 |
-| slow | 0 | 0 | 18 | 23 | 35 | 48 | 69 | 48 | 42 | 42 | 42 |
-| fast | 0 | 0 | 47 | 54 | 69 | 84 | 108 | 84 | 77 | 76 | 76 |
+| typical | 0 | 0 | 30 | 36 | 51 | 65 | 88 | 65 | 58 | 58 | 58 |
+| slow | 0 | 0 | 18 | 24 | 36 | 50 | 72 | 50 | 43 | 43 | 43 |
+| fast | 0 | 0 | 48 | 56 | 71 | 87 | 111 | 87 | 80 | 79 | 79 |
 
-Seven planted faults are caught in the same run. Flip-flop inputs wired crossed in the schematic and the drawing alike (`tests/faults/saff_inputs_crossed.patch`) and the strobe root's second inverter gated from the wrong phase (`tests/faults/strobe_root_phase.patch`) fail `make fault-core-code`, one whole-core cycle at typical and 1.00 V whose code must lie in midscale_typical's band of 48 to 80: they read 127 and 0, where the design reads 56. A majority term dropped from the bubble filter (`tests/faults/logic_majority_term_dropped.patch`) fails logic_bench. The binary encoder (`tests/faults/logic_binary_encoder.patch`) and a Gray code formed from it as bin ^ (bin >> 1) (`tests/faults/logic_gray_from_binary.patch`) fail late_tap_codes while both pass logic_bench. A via left out of the line's unit (`tests/faults/line_i_via_missing.patch`) fails the line's LVS in `signoff/line.toml`, and a via left out between the q pull-down and q in the flip-flop (`tests/faults/saff_drive_n_via_missing.patch`) fails the bank's LVS in `signoff/saff_bank.toml`.
+CI's staircase, on Gear steps of at most 20 ps, registers 29 36 49 63 85 63 56 56 56 at typical, 18 23 35 48 69 48 42 42 42 at slow and 47 54 69 84 108 84 77 76 76 at fast, up to 3 LSB below these, with the same order, droop latency and flags.
 
-The SDC takes q 4.9 ns after clk_logic with a 0.25 ns edge. At slow and vmon 0.80 V the latest strobe leaf rises 4.399 ns after clk_logic (model testbench, whole-core cycle, run of 2026-12-24 outside CI) and the bank turns q within 451 ps of it into the heaviest q load of the routed logic, so q is valid 4.850 ns after clk_logic.
+Seven planted faults are caught in the same CI run. Flip-flop inputs wired crossed in the schematic and the drawing alike (`tests/faults/saff_inputs_crossed.patch`) and the strobe root's second inverter gated from the wrong phase (`tests/faults/strobe_root_phase.patch`) fail `make fault-core-code`, one whole-core cycle at typical and 1.00 V (Gear, 20 ps) whose code must lie in midscale_typical's band of 48 to 80: they read 127 and 0, where the design reads 56. A majority term dropped from the bubble filter (`tests/faults/logic_majority_term_dropped.patch`) fails logic_bench. The binary encoder (`tests/faults/logic_binary_encoder.patch`) and a Gray code formed from it as bin ^ (bin >> 1) (`tests/faults/logic_gray_from_binary.patch`) fail late_tap_codes while both pass logic_bench. A via left out of the line's unit (`tests/faults/line_i_via_missing.patch`) fails the line's LVS in `signoff/line.toml`, and a via left out between the q pull-down and q in the flip-flop (`tests/faults/saff_drive_n_via_missing.patch`) fails the bank's LVS in `signoff/saff_bank.toml`.
+
+The SDC takes q 4.9 ns after clk_logic with a 0.25 ns edge. At slow and vmon 0.80 V the latest strobe leaf rises 4.3945 ns after clk_logic (model testbench, converged whole-core cycle, same CI run) and the bank turns q within 451 ps of it into the heaviest q load of the routed logic, so q is valid 4.846 ns after clk_logic.
 
 ### A late boundary tap
 
@@ -72,21 +77,21 @@ At the slow corner and vmon 0.80 V the boundary tap's flip-flop can decide long 
 
 ### CPU time
 
-The clean-clone CI run on commit e0d475b took 24.1 min of wall time and 137.5 CPU-minutes (user and system, children included, as `.ci/run` prints them) on this machine's eight cores, within the 150 CPU-minutes that CI allows. A last clean-clone run, on commit 2496e58, which only moves a copied cycle into a shared function and reads the tap capacitors once a netlist, gave the same row figures in 21.2 min and 116.4 CPU-minutes on an otherwise idle machine, and `make staircase` on a fresh clone of it read the same codes in 16.5 min. `make check` runs `signoff/jamb_tap.toml` with six of the eight cores (`-j`) beside the other configurations, which follow one another on the other two. Each command testbench prints the CPU time of its own simulations (`ngspice_cpu_min`, for late_tap `cpu_s`); the plain decks print none, and the table gives their wall time in the same run.
+The clean-clone CI run on commit 8abeeb1 took 2206 s of wall time and 196.4 CPU-minutes (user and system, children included, as `.ci/run` prints them) on this machine's eight cores, against the 150 CPU-minutes that CI allows, so the budget is not met (`ci_cpu_budget` in `signoff/pending`). The same machine took 1541 s and 146.9 CPU-minutes for the parent commit 6479973 earlier the same day (the same code measured 116.4 CPU-minutes on 2026-12-24 in an earlier run), so the converged model testbench adds about 48 CPU-minutes. On a machine with two cores the run would need at least 98 minutes of wall time, inside CI's 120-minute stop with little margin. Three staircases of `make converged-runs` shared the machine during the first 35 minutes of the run. `make check` runs `signoff/jamb_tap.toml` with six of the eight cores (`-j`) beside the other configurations, which follow one another on the other two. Each command testbench prints the CPU time of its own simulations (`ngspice_cpu_min`, for late_tap `cpu_s`); the plain decks print none, and the table gives their wall time in the same run.
 
 | Testbench | Typical | Slow | Fast |
 |---|---|---|---|
-| model | 9.38 min | 8.60 min | 10.47 min |
-| transfer | 6.70 min | 6.47 min | 6.77 min |
-| mismatch | 9.84 min | | |
-| separation | 4.44 min | | |
-| late_tap (both Liberty corners in one run) | 0.39 min | | |
-| staircase (deck, wall) | 17.8 min | 17.6 min | 18.5 min |
-| power (deck, wall) | 6.4 min | | |
+| model (converged) | 25.46 min | 25.52 min | 26.00 min |
+| transfer | 6.91 min | 6.67 min | 7.13 min |
+| mismatch | 9.98 min | | |
+| separation | 4.40 min | | |
+| late_tap (both Liberty corners in one run) | 0.54 min | | |
+| staircase (deck, wall) | 27.7 min | 27.9 min | 28.6 min |
+| power (deck, wall) | 8.7 min | | |
 
-With the bank extracted the whole-circuit simulations cost about 70% more for the bank's share of the core: its extraction holds 3598 devices against the schematic's 3072, because the q driver and the tail are drawn as separate fingers, and 11364 capacitors. Halving the capacitors by dropping those under 0.05 fF saved nothing, and sixteen simulations on the eight cores took the same CPU time each as eight, so sharing the cores saves wall time only. The first clean-clone run with the drawn bank, on commit 2e42763, took 162.3 CPU-minutes and a second, on 10a85e8, 155.8. These cuts brought it under 150: the model testbench's short launches at the temperature ends and with mismatch run only in `make model-extras`, for the datasheet; the leaf-skew testbench takes 10 ps steps, which read the skew 0.13 ps wider at slow in 40% less time; the aperture bisection takes 9 halvings (3 ps); the launches of the transfer and model testbenches stop 1 ns sooner and their whole-core cycles 0.3 ns sooner, with the same codes and step widths within 0.004 mV; and the two planted analog faults are caught by one whole-core cycle (`make fault-core-code`) instead of the separation testbench's three.
+The converged setting costs about 2.4 times Gear's for a whole-core cycle and 2.5 times for a launch. Each iteration evaluates about 5800 PSP transistors, which take nine tenths of a run, so the time follows the number of steps, and the cheaper settings that were tried (`doc/failures.rst`) read different codes. On the converged setting the staircase, transfer, separation and mismatch testbenches took 50.9 (transfer), 10.9 (separation), 22.9 (mismatch) and about 135 (staircase, three corners of about 45) CPU-minutes in `make converged-runs`, about 160 more than on Gear, which would put CI above 350; CI therefore runs only the model testbench converged. Its aperture runs take trapezoidal steps of 5 ps instead of Gear steps of 2 ps, which bisect the same aperture in 40% less time, and so do the transfer testbench's.
 
-Earlier cuts still stand. With an XSPICE device in the deck ngspice lowers its truncation-error tolerance from 7 to 1, which had cost the staircase half its time; `xtrtol=7` keeps the other decks' setting. Launches load each tap with only the flip-flop devices that touch it (`benches/tap_load.spice`) and the capacitors of the flip-flop's extraction on its taps, which gives the whole extracted bank's stage delay within 0.017% on the mean and 0.314% on the widest stage (`make tap-load-check`, typical, 2026-12-24). The power testbench simulates one cycle after reset instead of two, the logic_flow testbench reads the build's own flow run instead of routing the logic a second time, and the leaf-skew testbench measures a second strobe 3.5 ns after the first. A launch edge 1 ns after power-up was tried and reverted (`doc/failures.rst`).
+With the bank extracted the whole-circuit simulations cost about 70% more for the bank's share of the core: its extraction holds 3598 devices against the schematic's 3072, because the q driver and the tail are drawn as separate fingers, and 11364 capacitors. Halving the capacitors by dropping those under 0.05 fF saved nothing, and sixteen simulations on the eight cores took the same CPU time each as eight, so sharing the cores saves wall time only. Earlier cuts still stand: the model testbench's short launches at the temperature ends and with mismatch run only in `make model-extras`; the leaf-skew testbench takes 10 ps steps; the aperture bisection takes 9 halvings (3 ps); the two planted analog faults are caught by one whole-core cycle (`make fault-core-code`); `xtrtol=7` keeps the truncation-error tolerance of decks with an XSPICE device at the other decks' value; launches load each tap with only the flip-flop devices that touch it and the capacitors of the flip-flop's extraction on its taps, which gives the whole extracted bank's stage delay within 0.017% on the mean and 0.314% on the widest stage (`make tap-load-check`, typical, 2026-12-24); the power testbench simulates one cycle after reset; the logic_flow testbench reads the build's own flow run; and the leaf-skew testbench measures a second strobe 3.5 ns after the first. A launch edge 1 ns after power-up, and an operating point in place of the power-up, were tried and dropped (`doc/failures.rst`).
 
 ## Open items
 
@@ -95,6 +100,7 @@ Earlier cuts still stand. With an XSPICE device in the deck ngspice lowers its t
 | Item | State |
 |---|---|
 | saff_bank:spec:bank_decision | the bank's own row, q turned within 300 ps of the strobe at vmon 0.80 V with the heaviest routed q load, reads 451.2 ps at slow on the extracted bank (met at typical and fast), with three recorded attempts |
+| ci_cpu_budget | the clean-clone CI run took 196.4 CPU-minutes against 150 on this machine, after the model testbench moved to the converged setting (section CPU time) |
 | crossing_saff_static_boundary | the flip-flop's static boundary case, inputs 10 mV apart, fails at 20 of the 21 crossings because the flip-flop's systematic offset exceeds 10 mV, with three recorded attempts |
 
 Run records outside CI (crossings of the specification's ranges, stage-delay tables, droop phases) are in `doc/runs.md`.
@@ -137,16 +143,16 @@ Two commands do all set-up and work on a fresh machine with the tools below:
 
 The project needs ngspice 45 with d_cosim and Icarus's `ivlng`, Icarus Verilog, Yosys with `read_slang`, OpenSTA, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with NumPy, gdstk, Matplotlib and pytest, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While any row stands in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
-Other targets: `make flow` takes the logic through the OpenROAD flow into `build/flow` (part of `make check`), `make model` runs the model testbench at one corner (`MODEL_CORNER=slow`), `make model-extras` runs it at typical with its short launches at -20 and 105 C and with four mismatch seeds for the datasheet, `make logic-bench` and `make logic-reset` run the logic's testbenches in Icarus, `make plots` draws the datasheet's plots from the last `signoff run`, `make ramp` runs the continuous ramp and `make duty-cycle` the duty-cycle runs of the datasheet, `make layout` draws the line, the strobe tree, the bank and its single flip-flop into `build/layout/`, `make antenna` runs the kit's antenna deck on the line, the tree and the bank, one thread each, and fails on any item or on a deck or report that can't be read, `make layout-plot` and `make core-plot` draw the pictures, `make sta` times the bare Yosys netlist, `make stage-table` prints the stage delay against vmon, `make crossings` runs the block testbenches at the crossings of the specification's ranges (about 60 minutes with three jobs, `CROSSING_JOBS`) and `python3 doc/crossings_table.py` prints its table, `make droop-phases` runs the staircase at the slow corner with the droop at three phases of the cycle, `make gap-crossings` runs it with vmon 1.20 V over a 1.08 V core rail, `make boundary-sweep` sweeps the boundary tap's launch at slow and 0.80 V, and `make tap-load-check` compares the launches' tap loads with the whole idle bank. These runs are outside CI. `make late-tap` runs sign-off's late-tap testbench on its own, or on another flow folder with `LATE_TAP_FLOW=`.
+Other targets: `make flow` takes the logic through the OpenROAD flow into `build/flow` (part of `make check`), `make model` runs the model testbench at one corner (`MODEL_CORNER=slow`), `make model-extras` runs it at typical with its short launches at -20 and 105 C and with four mismatch seeds for the datasheet, `make model-halving` runs it at every corner with its five whole-core cycles again at half the step, `make converged-runs` runs the staircase, transfer, separation and mismatch testbenches on the converged solver setting for the datasheet (`signoff/extra/converged.toml`), `make logic-bench` and `make logic-reset` run the logic's testbenches in Icarus, `make plots` draws the datasheet's plots from the last `signoff run`, `make ramp` runs the continuous ramp and `make duty-cycle` the duty-cycle runs of the datasheet, `make layout` draws the line, the strobe tree, the bank and its single flip-flop into `build/layout/`, `make antenna` runs the kit's antenna deck on the line, the tree and the bank, one thread each, and fails on any item or on a deck or report that can't be read, `make layout-plot` and `make core-plot` draw the pictures, `make sta` times the bare Yosys netlist, `make stage-table` prints the stage delay against vmon, `make crossings` runs the block testbenches at the crossings of the specification's ranges (about 60 minutes with three jobs, `CROSSING_JOBS`) and `python3 doc/crossings_table.py` prints its table, `make droop-phases` runs the staircase at the slow corner with the droop at three phases of the cycle, `make gap-crossings` runs it with vmon 1.20 V over a 1.08 V core rail, `make boundary-sweep` sweeps the boundary tap's launch at slow and 0.80 V, and `make tap-load-check` compares the launches' tap loads with the whole idle bank. These runs are outside CI. `make late-tap` runs sign-off's late-tap testbench on its own, or on another flow folder with `LATE_TAP_FLOW=`.
 
 ## Status
 
 | View | State |
 |---|---|
 | schematic | all four analog blocks, on sg13_lv transistors |
-| simulation | every binding row that has a testbench, at typical, slow and fast, with the line, the strobe tree and the bank extracted |
+| simulation | every binding row that has a testbench, at typical, slow and fast, with the line, the strobe tree and the bank extracted; the model testbench on trapezoidal steps of at most 5 ps, the others in CI on Gear steps of at most 20 ps and outside CI on the converged setting too |
 | logic | RTL in the staircase through d_cosim; self-checking testbench and reset test in Icarus; routed by the stock OpenROAD flow, whose netlist the power testbench simulates as kit cells and the late-tap testbench simulates in Icarus with the flow's delays |
-| model | `model/`, fitted at each corner by the model testbench and compared with the whole core |
+| model | `model/`, fitted at each corner by the model testbench from converged launches and aperture runs and compared with converged whole-core cycles |
 | layout | the line, the strobe tree and the flip-flop bank, drawn by script; rx not drawn |
 | DRC, LVS, extraction | the line, the strobe tree, the bank and its single flip-flop: zero DRC errors, LVS match, capacitance-only extraction in every testbench. The merged core: zero DRC errors in the kit's deck without its density rules, which belong to the chip's fill. Antenna: zero items on the three blocks |
 

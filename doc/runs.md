@@ -69,6 +69,20 @@ Runs outside CI on 2026-12-22, on the schematic with estimated wire loads and be
 | `make gap-crossings`: staircase at typical process with a 1.08 V core rail (vmon reaches 1.20 V) | smallest strobe-to-clear gap 1.45 ns; codes 31, 38, 52, 68, 91, 67, 60, 60, 60 with no reversal, droop latency 1, no wrong flag |
 | two-cycle whole-circuit run at fast, before the solver options were settled | 17 ns in 530 s with the default solver at reltol 1e-4; 9 ns in 164 s with KLU at reltol 1e-3 |
 
+## Step halving of the model's whole-core cycles
+
+`make model-halving` (run of 2026-12-24 on the code of commit 8abeeb1, outside CI) runs the model testbench at every corner and its five whole-core cycles again with trapezoidal steps of at most 2.5 ps instead of 5 ps. Codes at 0.80, 0.85, 0.95, 1.05 and 1.20 V:
+
+| Corner | Model | Whole core, 5 ps | Whole core, 2.5 ps | Largest change |
+|---|---|---|---|---|
+| typical | 30 36 51 65 89 | 30 36 51 65 89 | 30 36 51 66 89 | 1 LSB |
+| slow | 18 24 36 50 72 | 18 23 36 50 72 | 18 23 36 50 72 | 0 |
+| fast | 48 56 71 87 111 | 48 56 71 87 111 | 48 56 71 87 111 | 0 |
+
+Each corner's run took about 57 CPU-minutes. Single whole-core cycles at 1.20 V run the same day read 85 with Gear steps of 20 ps, 88 with trapezoidal steps of 10 or 7 ps and 89 with trapezoidal steps of 5 or 2.5 ps at typical; 108, 110, 111 and 111 with Gear at 20 ps and trapezoidal at 7, 5 and 2.5 ps at fast; and 71, 72 and 72 with trapezoidal steps of 10, 5 and 2.5 ps at slow.
+
+`make converged-runs` (same day and code) gave the staircase, transfer, separation and mismatch figures of the README's last column and of the datasheet, in about 135 CPU-minutes for the three staircases, 50.9 for the transfer testbench, 10.9 for separation and 22.9 for mismatch.
+
 ## Planted faults before the bank was drawn
 
 Four planted faults were caught in the clean-clone CI run of 2026-12-23 on commit b73dec7: flip-flop inputs wired crossed (`tests/faults/saff_inputs_crossed.patch`) and the strobe root's second inverter gated from the wrong phase (`tests/faults/strobe_root_phase.patch`) fail slow_separation, a via left out of the line's unit (`tests/faults/line_i_via_missing.patch`) fails the line's LVS, and a majority term dropped from the bubble filter (`tests/faults/logic_majority_term_dropped.patch`) fails logic_bench. The strobe-phase fault moves the model's `window_ns` from 4.02 ns to -0.03 ns at typical (one whole-core cycle of the patched rx, outside CI), because the strobe leaves then rise 33 ps ahead of the launch.
