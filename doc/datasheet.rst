@@ -767,6 +767,6 @@ Unmet and open items
 
 Every binding row of the specification is met at every corner it names, with the line, the strobe tree and the flip-flop bank extracted (``SIGNOFF PASS`` for ``signoff/jamb_tap.toml``, ``signoff/line.toml`` and ``signoff/strobe.toml`` in the CI run that the README names). ``signoff/pending`` holds the items that are not met, each with its figure and three recorded attempts: the bank's own decision row (451.2 ps at slow on the extraction with the heaviest routed q load, against 300 ps) and the flip-flop's static boundary case, in which the flip-flop's systematic offset exceeds the case's 10 mV at 20 of the 21 crossings.
 
-CI's clean-clone run took 196.4 CPU-minutes against the 150 it allows, because the model testbench runs on the converged setting (``ci_cpu_budget`` in ``signoff/pending``, README section CPU time).
+CI's clean-clone run took 182.7 CPU-minutes against the 150 it allows (commit 206bcb6), because the model testbench runs on the converged setting (``ci_cpu_budget`` in ``signoff/pending``, README section CPU time).
 
 Not done yet: rx is not drawn, so the macro's layout is not complete. The extractions are capacitance only, so rail resistance is covered by hand sizing (5.5 mV on vmon at the peak current). The slow and fast corners were not run on the continuous ramp or the duty-cycle check, and the ramp, the duty-cycle check and the temperature table come from runs on Gear steps of at most 20 ps that were not repeated on the converged setting. The jitter figures are estimates from ``.noise``.

@@ -162,5 +162,5 @@ The model testbench now runs its launches and its five whole-core cycles on trap
 
 These cheaper settings were tried first, at 1.20 V typical unless named, and none kept the codes of the 5 ps run: trapezoidal steps of 7 ps (88, and 110 at fast); trapezoidal steps of 10 ps at slow (71 against 72); trapezoidal steps of 10 or 20 ps with reltol 1e-4 (88); trapezoidal steps of up to 20 ps with trtol 1 (87); Gear steps of 10 ps with reltol 1e-4 (87); the 5 ps run with vntol 1e-4 and abstol 1e-9 (88, for 7% fewer iterations). reltol 2e-3 kept the codes but not the time, since each step still took about three iterations. An operating point in place of the 2 ns power-up would have saved 14% of a whole-core cycle, but at slow the bank's operating point failed dynamic gmin, true gmin and source stepping, with or without a nodeset on every q. Each iteration loads about 5800 PSP transistors, which take nine tenths of the run's time, so the time follows the number of steps.
 
-The other command testbenches keep Gear at 20 ps in CI, because on the converged setting they took about 160 CPU-minutes more (``make converged-runs``: transfer 50.9, separation 10.9, mismatch 22.9 and the three staircases about 45 each, against about 21, 4.4, 10 and 15 each on Gear). Even so the clean-clone CI run took 196.4 CPU-minutes against CI's 150 (the parent commit took 146.9 on the same machine that day), and the miss stands in ``signoff/pending`` as ``ci_cpu_budget``. ``make converged-runs`` runs the staircase, transfer, separation and mismatch testbenches on the converged setting for the datasheet.
+The other command testbenches keep Gear at 20 ps in CI, because on the converged setting they took about 160 CPU-minutes more (``make converged-runs``: transfer 50.9, separation 10.9, mismatch 22.9 and the three staircases about 45 each, against about 21, 4.4, 10 and 15 each on Gear). Even so the clean-clone CI run took 182.7 CPU-minutes against CI's 150 on an otherwise idle machine (commit 206bcb6; the parent commit took 146.9 on the same machine), and the miss stands in ``signoff/pending`` as ``ci_cpu_budget``. ``make converged-runs`` runs the staircase, transfer, separation and mismatch testbenches on the converged setting for the datasheet.
 

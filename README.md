@@ -77,17 +77,17 @@ At the slow corner and vmon 0.80 V the boundary tap's flip-flop can decide long 
 
 ### CPU time
 
-The clean-clone CI run on commit 8abeeb1 took 2206 s of wall time and 196.4 CPU-minutes (user and system, children included, as `.ci/run` prints them) on this machine's eight cores, against the 150 CPU-minutes that CI allows, so the budget is not met (`ci_cpu_budget` in `signoff/pending`). The same machine took 1541 s and 146.9 CPU-minutes for the parent commit 6479973 earlier the same day (the same code measured 116.4 CPU-minutes on 2026-12-24 in an earlier run), so the converged model testbench adds about 48 CPU-minutes. On a machine with two cores the run would need at least 98 minutes of wall time, inside CI's 120-minute stop with little margin. Three staircases of `make converged-runs` shared the machine during the first 35 minutes of the run. `make check` runs `signoff/jamb_tap.toml` with six of the eight cores (`-j`) beside the other configurations, which follow one another on the other two. Each command testbench prints the CPU time of its own simulations (`ngspice_cpu_min`, for late_tap `cpu_s`); the plain decks print none, and the table gives their wall time in the same run.
+The clean-clone CI run on commit 206bcb6, on an otherwise idle machine, took 1738 s of wall time and 182.7 CPU-minutes (user and system, children included, as `.ci/run` prints them) on this machine's eight cores, against the 150 CPU-minutes that CI allows, so the budget is not met (`ci_cpu_budget` in `signoff/pending`). Its figures equal those of the run on commit 8abeeb1 that the results table names, which took 196.4 CPU-minutes while three staircases of `make converged-runs` shared the machine. The same machine took 1541 s and 146.9 CPU-minutes for the parent commit 6479973 the day before (the same code measured 116.4 CPU-minutes in an earlier run), so the converged model testbench adds about 40 CPU-minutes. On a machine with two cores the run would need at least 91 minutes of wall time, inside CI's 120-minute stop with little margin. `make check` runs `signoff/jamb_tap.toml` with six of the eight cores (`-j`) beside the other configurations, which follow one another on the other two. Each command testbench prints the CPU time of its own simulations (`ngspice_cpu_min`, for late_tap `cpu_s`); the plain decks print none, and the table gives their wall time in the run on 206bcb6.
 
 | Testbench | Typical | Slow | Fast |
 |---|---|---|---|
-| model (converged) | 25.46 min | 25.52 min | 26.00 min |
-| transfer | 6.91 min | 6.67 min | 7.13 min |
-| mismatch | 9.98 min | | |
-| separation | 4.40 min | | |
-| late_tap (both Liberty corners in one run) | 0.54 min | | |
-| staircase (deck, wall) | 27.7 min | 27.9 min | 28.6 min |
-| power (deck, wall) | 8.7 min | | |
+| model (converged) | 23.86 min | 23.80 min | 23.84 min |
+| transfer | 6.56 min | 6.39 min | 6.79 min |
+| mismatch | 9.36 min | | |
+| separation | 4.31 min | | |
+| late_tap (both Liberty corners in one run) | 0.38 min | | |
+| staircase (deck, wall) | 20.0 min | 20.1 min | 21.4 min |
+| power (deck, wall) | 6.5 min | | |
 
 The converged setting costs about 2.4 times Gear's for a whole-core cycle and 2.5 times for a launch. Each iteration evaluates about 5800 PSP transistors, which take nine tenths of a run, so the time follows the number of steps, and the cheaper settings that were tried (`doc/failures.rst`) read different codes. On the converged setting the staircase, transfer, separation and mismatch testbenches took 50.9 (transfer), 10.9 (separation), 22.9 (mismatch) and about 135 (staircase, three corners of about 45) CPU-minutes in `make converged-runs`, about 160 more than on Gear, which would put CI above 350; CI therefore runs only the model testbench converged. Its aperture runs take trapezoidal steps of 5 ps instead of Gear steps of 2 ps, which bisect the same aperture in 40% less time, and so do the transfer testbench's.
 
@@ -100,7 +100,7 @@ With the bank extracted the whole-circuit simulations cost about 70% more for th
 | Item | State |
 |---|---|
 | saff_bank:spec:bank_decision | the bank's own row, q turned within 300 ps of the strobe at vmon 0.80 V with the heaviest routed q load, reads 451.2 ps at slow on the extracted bank (met at typical and fast), with three recorded attempts |
-| ci_cpu_budget | the clean-clone CI run took 196.4 CPU-minutes against 150 on this machine, after the model testbench moved to the converged setting (section CPU time) |
+| ci_cpu_budget | the clean-clone CI run took 182.7 CPU-minutes against 150 on this machine, after the model testbench moved to the converged setting (section CPU time) |
 | crossing_saff_static_boundary | the flip-flop's static boundary case, inputs 10 mV apart, fails at 20 of the 21 crossings because the flip-flop's systematic offset exceeds 10 mV, with three recorded attempts |
 
 Run records outside CI (crossings of the specification's ranges, stage-delay tables, droop phases) are in `doc/runs.md`.
