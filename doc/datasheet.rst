@@ -497,12 +497,12 @@ The model testbench (``model/model_bench.py``) fits it at each corner from block
      - 0
 
 
-The model testbench runs its launches and its whole-core cycles with trapezoidal steps of at most 5 ps, and its aperture runs with trapezoidal steps of 5 ps. Run again with steps of at most 2.5 ps, fourteen of the fifteen whole-core cycles of the table above read the same code and one read 1 LSB more, 66 against 65 at 1.05 V typical (``make model-halving``, run of 2026-12-24 on commit 8abeeb1), so the model is fitted to, and compared with, transistor runs whose step error is at most 1 LSB. CI runs the staircase, transfer, separation and mismatch testbenches with Gear steps of at most 20 ps, which cost 2.4 times less. That setting reads every stage about 4% slow at the top of the range (47.14 against 45.27 ps at 1.20 V typical in one launch), so those testbenches' codes read up to 3 LSB low there in CI; their rows, which judge step widths, differences of codes, spans, order and flags, hold on both settings. The codes of the timing, transfer, staircase and model tables come from the converged setting, those testbenches' from ``make converged-runs``; the sections on temperature, duty cycle, power and the continuous ramp name their runs on Gear. A whole-core run of three cycles at a steady 1.20 V read 91 in each (Gear, 20 ps, run of 2026-12-23 outside CI), so a cycle's code does not depend on the cycle before it.
+The model testbench runs its launches and its whole-core cycles with trapezoidal steps of at most 5 ps, and its aperture runs with trapezoidal steps of 5 ps. Run again with steps of at most 2.5 ps, fourteen of the fifteen whole-core cycles of the table above read the same code and one read 1 LSB more, 66 against 65 at 1.05 V typical (``make model-halving``, run of 2026-12-24 on commit 8abeeb1), so the model is fitted to, and compared with, transistor runs whose step error is at most 1 LSB. CI runs the staircase, transfer, separation and mismatch testbenches with Gear steps of at most 20 ps, which cost 2.4 times less. That setting reads every stage about 4% slow at the top of the range (47.14 against 45.27 ps at 1.20 V typical in one launch), so those testbenches' codes read up to 3 LSB low there in CI; their rows, which judge step widths, differences of codes, spans, order and flags, hold on both settings. The codes of the timing, transfer, staircase and model tables come from the converged setting, those testbenches' from ``make converged-runs``; the sections on power and the continuous ramp name their runs on Gear. A whole-core run of three cycles at a steady 1.20 V read 91 in each (Gear, 20 ps, run of 2026-12-23 outside CI), so a cycle's code does not depend on the cycle before it.
 
 Temperature
 -----------
 
-Stage delay of the extracted line with its tap loads at typical process and vdd 1.20 V, at both ends of the temperature range, from short launches in the model testbench (``make model-extras``, run of 2026-12-24 on commit 2e42763, outside CI, the 27 C column from the same run's fit). These launches took Gear steps of at most 20 ps and were not run again on the converged setting, so every figure of this table reads about 4% long at 1.20 V and less at the lower rails. The code moves inversely with the stage delay. The window was not simulated at the temperature ends.
+Stage delay of the extracted line with its tap loads at typical process and vdd 1.20 V, at both ends of the temperature range, from short launches in the model testbench on the converged setting (``make model-extras``, run of 2026-12-25 on commit 4cf5b62, outside CI, the 27 C column from the same run's fit). The code moves inversely with the stage delay. The window was not simulated at the temperature ends.
 
 .. list-table:: Stage delay (ps) at typical process
    :header-rows: 1
@@ -513,25 +513,25 @@ Stage delay of the extracted line with its tap loads at typical process and vdd 
      - 27 C
      - 105 C
    * - 0.80
-     - 153.162
-     - 140.672
-     - 121.933
+     - 151.208
+     - 138.634
+     - 119.761
    * - 1.00
-     - 74.126
-     - 72.460
-     - 69.333
+     - 71.291
+     - 69.779
+     - 66.886
    * - 1.20
-     - 46.854
-     - 47.138
-     - 47.306
+     - 44.830
+     - 45.273
+     - 45.688
 
 
-From 0.80 to 1.00 V the stage is faster hot than cold. At 1.20 V it is 1% slower hot than cold, so the temperature coefficient of the code changes sign just below the top of the range. The slow and fast corners carry their own temperatures (-20 C and 105 C) in the tables above.
+From 0.80 to 1.00 V the stage is faster hot than cold. At 1.20 V it is 2% slower hot than cold, so the temperature coefficient of the code changes sign just below the top of the range. The slow and fast corners carry their own temperatures (-20 C and 105 C) in the tables above.
 
 Mismatch
 --------
 
-Twenty fixed-seed launches of rx and the extracted line with tap loads at 1.00 V and typical, each counting the taps past mid-rail when strobe_root rises, span 1 LSB (specification: 3 LSB at most). The counts have a sigma of 0.489 LSB, and tap 40's launch-to-crossing time a sigma of 7.991 ps (``make converged-runs``, run named in section Operation and timing). The model testbench's four short mismatch launches give a stage-delay sigma of 1.328 ps (``make model-extras``, same run and Gear steps as the temperature table). With independent stages that predicts 8.4 ps at tap 40, near the 7.991 ps measured, and 0.137 LSB at the code. The counts' larger sigma comes from whole taps, because the 20 counts take two neighbouring values.
+Twenty fixed-seed launches of rx and the extracted line with tap loads at 1.00 V and typical, each counting the taps past mid-rail when strobe_root rises, span 1 LSB (specification: 3 LSB at most). The counts have a sigma of 0.489 LSB, and tap 40's launch-to-crossing time a sigma of 7.991 ps (``make converged-runs``, run named in section Operation and timing). The model testbench's four short mismatch launches give a stage-delay sigma of 1.300 ps (``make model-extras``, same run as the temperature table). With independent stages that predicts 8.2 ps at tap 40, near the 7.991 ps measured, and 0.142 LSB at the code. The counts' larger sigma comes from whole taps, because the 20 counts take two neighbouring values.
 
 Duty cycle
 ----------
@@ -588,7 +588,7 @@ The window is the high phase of clk_in, so the code counts its duty cycle. One p
      - 2.216
 
 
-A whole-circuit check at typical (``make duty-cycle``, run of 2026-12-23 outside CI, on Gear steps of at most 20 ps and the flip-flop schematic of that day, not run again since: one whole-core cycle at each duty cycle and rail, read through the logic's encoding) gave 0.70, 1.10 and 1.80 LSB per percent, within 0.05 LSB per percent of the model's 0.712, 1.146 and 1.767:
+A whole-circuit check at typical on the converged setting (``BENCH_NUMERICS=converged make duty-cycle``, run of 2026-12-25 on commit 4cf5b62, outside CI: one whole-core cycle at each duty cycle and rail, read through the logic's encoding) gives 0.70, 1.20 and 1.70 LSB per percent, within 0.07 LSB per percent of the model's 0.712, 1.146 and 1.767:
 
 .. list-table:: Whole-core code against clk_in's duty cycle at typical
    :header-rows: 1
@@ -600,20 +600,20 @@ A whole-circuit check at typical (``make duty-cycle``, run of 2026-12-23 outside
      - 55%
      - LSB per percent (least squares)
    * - 0.85
-     - 34
-     - 38
-     - 41
+     - 33
+     - 36
+     - 40
      - 0.70
    * - 1.00
-     - 54
-     - 59
-     - 65
-     - 1.10
+     - 52
+     - 58
+     - 64
+     - 1.20
    * - 1.20
-     - 82
-     - 91
-     - 100
-     - 1.80
+     - 80
+     - 89
+     - 97
+     - 1.70
 
 A clock source with 45/55 distortion therefore moves the code by about 6 LSB at 1.00 V and 9 LSB at 1.20 V, which the controller sees as a change of rail.
 
@@ -769,4 +769,4 @@ Every binding row of the specification is met at every corner it names, with the
 
 CI's clean-clone run took 182.7 CPU-minutes against the 150 it allows (commit 206bcb6), because the model testbench runs on the converged setting (``ci_cpu_budget`` in ``signoff/pending``, README section CPU time).
 
-Not done yet: rx is not drawn, so the macro's layout is not complete. The extractions are capacitance only, so rail resistance is covered by hand sizing (5.5 mV on vmon at the peak current). The slow and fast corners were not run on the continuous ramp or the duty-cycle check, and the ramp, the duty-cycle check and the temperature table come from runs on Gear steps of at most 20 ps that were not repeated on the converged setting. The jitter figures are estimates from ``.noise``.
+Not done yet: rx is not drawn, so the macro's layout is not complete. The extractions are capacitance only, so rail resistance is covered by hand sizing (5.5 mV on vmon at the peak current). The slow and fast corners were not run on the continuous ramp or the duty-cycle check, and the continuous ramp comes from a run on Gear steps of at most 20 ps that was not repeated on the converged setting. The jitter figures are estimates from ``.noise``.
